@@ -1,0 +1,267 @@
+=========================
+Design review of the plan
+=========================
+
+The plan was put to a design review before any cell was designed. The
+reviewers had only the requirements and the plan. They worked concrete cases
+with the kit's rule values and short ngspice runs on its models, and they
+reported only faults for which they could show a failing case. The plan was
+changed for every finding.
+
+The present work takes the first cells (ys_th22_1, ys_inv_1 and ys_tap_1)
+through layout and signoff. It covers DR6, DR9, DR13, DR15 and DR16. Every
+other finding waits for a later part of the work, which the status column
+names.
+
+Findings
+========
+
+Cells, flow and studies
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR1
+     - The library has no buffer, so OpenROAD stops at floorplan with
+       RSZ-0022. Port buffering and tie fan-out repair would also add cells
+       that the block's schematic lacks.
+     - high
+     - ys_buf_1 joins the first wave. The platform sets DONT_BUFFER_PORTS and
+       SKIP_REPAIR_TIE_FANOUT and names the buffer and tie cells. The adder's
+       schematic is written from the flow's final Verilog.
+     - The block flow reaching a routed database in CI, and signoff's routed
+       check.
+     - waits for the routed block
+   * - DR2
+     - A TH23 reset through three PMOS against a 0.15/0.75 um keeper takes
+       0.36 ns at tt and never completes at fs, 1.08 V, -40 C. Such a cell
+       still passes at tt and ss.
+     - high
+     - A contention bench switches every state-holding cell and keeper point
+       at fs and sf, 1.08 V, -40 C. Hysteresis rows run at -40 C and 125 C.
+     - Locked rows contention_* and hysteresis_*, and the keeper loop rows.
+     - waits for the contention bench
+   * - DR3
+     - A swap of the weighted input of ys_th23w2_1 in the schematic passes LVS,
+       because the layout follows the schematic. A swap in the stored
+       placement crashes lclayout, which catches nothing.
+     - high
+     - The fault's patch swaps the A and B pin labels that post.py places
+       after placement. Two faults must fail lvs and logic.
+     - Faults swap_weighted_input_lvs and swap_weighted_input_logic.
+     - waits for ys_th23w2_1 and its swap faults
+   * - DR4
+     - With 1 ps steps over 81 arc side states, characterisation takes 40 to
+       75 min on 2 cores, and CI would need 84 min.
+     - high
+     - The slowest side state of each arc is found once per corner at the
+       middle grid point, and the grid runs in that state only. The time step
+       follows the input slew.
+     - Step times printed by .ci/run.
+     - waits for characterisation
+   * - DR5
+     - The pre-layout fault runs the keeper loop in a patched copy and in a
+       clean tree, which takes 22 min or more at 66 points. The CI budget had
+       no time for it.
+     - high
+     - The fault runs a two-point loop on ys_th22_1 from stored placements.
+       The full loop runs from ``make keeper``, outside CI.
+     - Fault keeper_reads_prelayout and the CI step times.
+     - waits for the keeper loop
+   * - DR6
+     - lclayout reads no transistor from an X card and takes every SG13_LV_*
+       class as PMOS, so its own LVS refuses every cell.
+     - medium
+     - lclayout reads a copy of the schematic with M cards and models named
+       NMOS and PMOS.
+     - tests/test_layout.py, the N and P counts that lclayout reads
+     - covered
+   * - DR7
+     - ``signoff validate`` refuses an analog configuration with tt and ss
+       alone, because it needs a typical corner and two extremes.
+     - medium
+     - signoff/adder.toml has tt, ss and ff from the start, with locked
+       limits.
+     - ``signoff run signoff/adder.toml`` in CI.
+     - waits for the adder configuration
+   * - DR8
+     - signoff does not read ``inverted_output``, so it takes Z_N as IQ and
+       the logic check fails on ys_th22d_1.
+     - medium
+     - Z_N carries ``state_function : "!IQ"``, and the statetable rows use one
+       internal node.
+     - Pytest on the Liberty writer, and signoff logic on ys_th22d_1.
+     - waits for the differential cell's Liberty
+   * - DR9
+     - A contacted gate needs 0.51 um, more than a 0.48 um column, so
+       lclayout drops contacts. At 0.96 um it contacts L up to 0.58 um and
+       needs 0.30 um of diffusion, so it cannot draw most keeper points, and
+       the area would step where the generator changes.
+     - medium
+     - The column pitch is 0.96 um. draw.py draws narrow or long devices with
+       dogbone diffusion. The keeper table records the generator of each row,
+       and both generators draw the boundary points.
+     - tech/lclayout_tech.py column pitch 0.96 um; draw.py draws what
+       lclayout can't (see below)
+     - covered
+   * - DR10
+     - The bisection never checks its bracket, so two runs that share a top
+       which never upsets agree on an invented charge. Its stop rule leaves
+       intervals 5.5 to 7.5 % wide, and correct runs miss the 5 % agreement.
+     - medium
+     - Both ends are simulated first, and a bad bracket is a listed miss.
+       Charge is injected in hold states only. The bisection stops at
+       hi/lo <= 1.005 and reports the geometric midpoint. An ngspice error is
+       an error.
+     - Unit test on a synthetic threshold, with bracket and error cases.
+     - waits for the upset study
+   * - DR11
+     - Digest and wiring read from build/extracted rather than from the file
+       that the deck included miss a patch that only changes the include, and
+       the pre-layout fault goes uncaught.
+     - medium
+     - Digest and wiring come from the netlist named in the deck as run and
+       are compared with the digest of the extracted netlist.
+     - Fault keeper_reads_prelayout, caught in the patched copy.
+     - waits for the keeper loop
+
+Some cases were handled by sizing rather than by a change to the plan:
+
+* The first keeper points (keeper NMOS as wide as the output inverter's) do
+  not reset at tt even with 2.24 um reset PMOS. The keeper loop keeps these
+  rows as failed.
+* The three-high reset stack of TH23w2d does not reset at 0.15 um (Z stays at
+  0.84 V at tt), so stack devices start at 0.30 um.
+* The pSD edge beside the NWell edge leaves a window of about 0.02 um with
+  devices at their limits. The template fixes both edges (see DR13).
+
+Ties in every cell
+------------------
+
+A lone cell without ties fails LVS on the kit, so the plan moved to ties under
+both rails in every cell. This change was checked against the kit's deck with
+rows flipped about both rails, mirrored cells, widths of 1, 4 and 10 sites and
+a mixed array of three rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR12
+     - A FILL with rails alone leaves 0.48 um of NWell space at every two-site
+       gap (NW.b needs 0.62 um), in one row and across a flipped pair. The
+       routed block fails DRC.
+     - high
+     - FILL cells draw the NWell and pSD of the template.
+     - Abutment and routed checks with ys_fill_1 and ys_fill_2.
+     - waits for the routed block
+   * - DR13
+     - With devices 0.42 um from the rail line, the pSD of the P tie lies
+       0.24 um from the NFET gates (pSD.j), and pSD ending at 4.86 um
+       encloses the PFET gates by 0.24 um (pSD.i). No post-step can fix both.
+     - medium
+     - Devices sit 0.48 um from each rail line, and the pSD top edge is at
+       4.86 um. lctech.py writes the offset.
+     - tests/test_template.py, each edge against the kit's rule values, with
+       a case just past each
+     - covered
+   * - DR14
+     - The kit's platform places no tap cell and the netlist gives a tap no
+       role, so the routed block lacks ys_tap_1 and the routed check fails.
+     - medium
+     - The platform's tapcell.tcl places ys_tap_1 at the template's distance.
+     - Routed check.
+     - waits for the block's tap placement
+   * - DR15
+     - lclayout writes net-name texts on Activ, GatPoly, Cont and Metal1.
+       Magic attaches them to nets, and LVS of the TH22 reports Z shorted to
+       VSS.
+     - medium
+     - post.py deletes every lclayout text before it places the pin labels.
+     - post.py deletes every text; signoff lvs on every cell
+     - covered
+   * - DR16
+     - An NWell of the bare cell width leaves the N tie of a lone cell without
+       its enclosure at the sides (NW.e).
+     - low
+     - The NWell runs 0.24 um past each side edge.
+     - NWell 0.24 um past each side; signoff drc on every cell
+     - covered
+
+Keeper gate of ys_th22_1
+------------------------
+
+The present work found a further case at the DR9 boundary. lclayout drew
+ys_th22_1 with its 0.30/0.58 um keeper NMOS, and the LVS of lclayout passed.
+The kit's DRC then reported Gat.d with GatPoly 0.04 um from Activ. The end cap
+of the 0.58 um keeper gate sits beside the step where the Activ of its 0.74 um
+neighbours widens, because lclayout gives every device the same diffusion
+length. A post-step cannot move that step without breaking the Cnt.c
+enclosure of the neighbouring contact. ys_th22_1 is therefore drawn by
+draw.py, and tech/cells.toml gives the reason.
+
+Later review of the plan
+========================
+
+A later review of the plan found three more cases. They were found by reading
+the plan and the specification, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 1
+     - The TH34w2 sum gates get the same carry rail on their weight-2 input
+       instead of the opposite one. Every DATA wavefront still asserts exactly
+       one rail of each output and every NULL clears them, so data_wavefront,
+       null_wavefront and vectors pass. LVS passes too, because its schematic
+       comes from the same netlist. Swapped sum rails pass as well.
+     - high
+     - The wavefront bench checks the asserted rail of sum and carry against
+       A+B+CI, computed in the bench, for all eight vectors. A fault with
+       swapped rails is added.
+     - Wavefront bench and the swapped-rail fault.
+     - waits for the block (listed in signoff/pending)
+   * - 2
+     - TH34w2 has four PMOS in series against the keeper NMOS, the weakest
+       reset stack in the adder. The locked limits hold no hysteresis,
+       contention or upset row for it.
+     - high
+     - Hysteresis, contention and upset rows for ys_th34w2_1 in the project's
+       signoff configuration. The build fails when a state-holding cell in
+       tech/cells.toml lacks any of these rows.
+     - The new rows, and the build check on tech/cells.toml.
+     - waits for ys_th34w2_1 (listed in signoff/pending)
+   * - 3
+     - The inner nodes of a reset or set stack are precharged and then
+       isolated. An input that falls while another stays asserted connects
+       the trapped charge to Y, which only the weak keeper holds, and a gate
+       that should hold can flip.
+     - medium
+     - The hysteresis bench and the keeper loop apply the worst
+       charge-sharing order of each stack, in both stored states, at tt, ff,
+       fs and sf. Keeper points that lose state are rejected.
+     - Probe on ys_th22_1, then rows of the hysteresis bench.
+     - probed on ys_th22_1, bench rows wait for the hysteresis bench
+
+Result on ys_th22_1: to be filled from the probe run
