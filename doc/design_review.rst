@@ -111,7 +111,7 @@ Cells, flow and studies
        and both generators draw the boundary points.
      - tech/lclayout_tech.py column pitch 0.96 um; draw.py draws what
        lclayout can't (see below)
-     - covered
+     - column pitch covered, dogbone drawing waits for the keeper loop
    * - DR10
      - The bisection never checks its bracket, so two runs that share a top
        which never upsets agree on an invented charge. Its stop rule leaves
@@ -250,8 +250,9 @@ the plan and the specification, without simulation.
      - Hysteresis, contention and upset rows for ys_th34w2_1 in the project's
        signoff configuration. The build fails when a state-holding cell in
        tech/cells.toml lacks any of these rows.
-     - The new rows, and the build check on tech/cells.toml.
-     - waits for ys_th34w2_1 (listed in signoff/pending)
+     - tests/test_coverage.py for the build check, and the new rows.
+     - build check in place, rows wait for ys_th34w2_1 (listed in
+       signoff/pending)
    * - 3
      - The inner nodes of a reset or set stack are precharged and then
        isolated. An input that falls while another stays asserted connects
@@ -262,6 +263,25 @@ the plan and the specification, without simulation.
        charge-sharing order of each stack, in both stored states, at tt, ff,
        fs and sf. Keeper points that lose state are rejected.
      - Probe on ys_th22_1, then rows of the hysteresis bench.
-     - probed on ys_th22_1, bench rows wait for the hysteresis bench
+     - held on ys_th22_1 (below), bench rows wait for the hysteresis bench
 
-Result on ys_th22_1: to be filled from the probe run
+We ran the third case on ys_th22_1 with ``python tests/cases/charge_share_probe.py``
+(deck benches/charge_share_probe.sp) on the netlist that ``signoff extract``
+wrote from the layout of this commit. It covers tt at 1.20 V and 25 C, ff at
+1.32 V and -40 C, fs and sf at 1.08 V and -40 C, and ss at 1.08 V and 125 C,
+with 20 ps and 200 ps input edges and all four orders of the two inputs, in 40
+ngspice runs. The gate kept its state in every run:
+
+* With Z at 1, pr1 was trapped at up to 1.50 V (ff) and shared onto Y when B
+  fell. Y never rose above 4 mV, and the lowest Z was 1.053 V (ss, 20 ps),
+  81 mV above the 90 % level.
+* With Z at 0, ns1 was trapped at down to -0.30 V (sf) and shared onto Y when
+  B rose. Y never fell below 1.077 V, and the highest Z was 15 mV.
+
+We read this as the effect of the stack order. B drives the device next to Y
+in both stacks, so while B moves, the opposite device on Y is still on and
+takes most of the charge. The edge of B also pulls Y the other way through its
+gate capacitance, and the probe did not separate the two effects. Deeper stacks (THand0, TH34w2)
+are not built yet, and the rule stays with the hysteresis bench in
+signoff/pending. The probe is not part of CI, and its figures are not checked
+against a second simulation.
