@@ -1,5 +1,6 @@
-import tomllib
 from pathlib import Path
+
+from yardsizer import tomlfile
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_FILE = ROOT / "tech" / "cells.toml"
@@ -12,13 +13,7 @@ class CellError(ValueError):
 
 
 def load(path=CELLS_FILE):
-    path = Path(path)
-    if not path.is_file():
-        raise CellError(f"no cell table at {path}")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{path}: {error}") from None
+    table = tomlfile.read(path, CellError, "cell table")
     for name, entry in table.items():
         if not name.startswith("ys_"):
             raise CellError(f"{name}: cell names start with ys_")

@@ -1,5 +1,6 @@
-import tomllib
 from pathlib import Path
+
+from yardsizer import tomlfile
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "yardsizer.toml"
@@ -16,13 +17,7 @@ class CoverageError(ValueError):
 
 
 def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CoverageError(f"no sign-off configuration at {path}")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CoverageError(f"{path}: {error}") from None
+    return tomlfile.read(path, CoverageError, "sign-off configuration")
 
 
 def spec_figures(path=CONFIG, root=ROOT):

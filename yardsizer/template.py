@@ -1,6 +1,7 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from yardsizer import tomlfile
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE_FILE = ROOT / "tech" / "template.toml"
@@ -13,13 +14,7 @@ class TemplateError(ValueError):
 
 
 def load(path=TEMPLATE_FILE):
-    path = Path(path)
-    if not path.is_file():
-        raise TemplateError(f"no template file at {path}")
-    try:
-        return tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: {error}") from None
+    return tomlfile.read(path, TemplateError, "template file")
 
 
 def value(template, section, key):
