@@ -1,4 +1,5 @@
 import argparse
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,7 +20,7 @@ class DrawError(RuntimeError):
 
 
 def snap_up(value):
-    return round(-(-round(value / GRID, 6) // 1) * GRID, 3)
+    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
 
 
 @dataclass
@@ -30,11 +31,10 @@ class Column:
 
 
 class Canvas:
-    def __init__(self, name, rules):
+    def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.cell = self.layout.create_cell(name)
-        self.rules = rules
 
     def rect(self, pair, left, bottom, right, top):
         self.cell.shapes(layer(self.layout, pair)).insert(box(left, bottom, right, top))
@@ -156,17 +156,14 @@ def th22(name, entry, template, rules):
 
     columns = [Column(net, 0.0, {"n": n.l, "p": p.l}) for net, n, p in zip("YZBA", nmos, pmos)]
     positions = chain_positions(columns, [True, True, True, False], rules, start=0.18, room=(2,))
-    canvas = Canvas(name, rules)
+    canvas = Canvas(name)
     draw_row(canvas, "n", nmos, columns, positions, offset, rules)
     draw_row(canvas, "p", pmos, columns, positions, height - offset, rules)
 
     # GATE LINES
-    extension = rules["Gat.c"]
     for column, n, p in zip(columns, nmos, pmos):
-        bottom = offset + n.w + extension
-        top = height - offset - p.w - extension
         width = min(n.l, p.l)
-        canvas.rect(GATPOLY, column.x - width / 2, bottom - extension, column.x + width / 2, top + extension)
+        canvas.rect(GATPOLY, column.x - width / 2, offset + n.w, column.x + width / 2, height - offset - p.w)
     low = snap_up(offset + max(item.w for item in nmos) + 0.46)
     high = snap_up(height - offset - max(item.w for item in pmos) - 0.50)
     poly_contact(canvas, columns[1].x, low, rules)              # Z
@@ -232,7 +229,7 @@ def draw(name, target, template=None, rules=None):
     rules = rules or kit_rules.load()
     entry = cells.cell(name)
     if entry.get("function") == "tap":
-        canvas = Canvas(name, rules)
+        canvas = Canvas(name)
         width = int(entry["sites"]) * template["site"]["width"]
         labels = {}
     elif entry.get("style") == "semi-static" and entry.get("gate") == "TH22":
