@@ -136,7 +136,7 @@ def test_th23w2_hysteresis_sequence():
         assert state == expected, vector
 
 
-# SIDE STATES BY HAND
+# SIDE STATES WRITTEN OUT FROM THE WEIGHTS
 def test_th23w2_side_states():
     th23w2 = gate("TH23w2")
     # A alone sets, so it switches unless B and C have set the output already
