@@ -7,7 +7,7 @@ import klayout.db as db
 from yardsizer import rules as kit_rules
 from yardsizer import styles
 from yardsizer import template as cell_template
-from yardsizer.layout.geometry import (ACTIV, CONT, METAL1, METAL1_PIN, METAL1_TEXT, NWELL,
+from yardsizer.layout.geometry import (ACTIV, CONT, DBU, METAL1, METAL1_PIN, METAL1_TEXT, NWELL,
                                        PR_BOUNDARY, PSD, box, layer, region, units)
 
 SUPPLIES = ("VDD", "VSS")
@@ -69,29 +69,23 @@ def add_implants(layout, cell, width, template):
 
 
 def fix_metal1_area(layout, cell, least_area, space):
-    """Grow Metal1 islands under the kit's least area upward and downward, where there is room."""
+    """Grow Metal1 islands under the kit's least area upward, downward or both, where there is room."""
     index = layer(layout, METAL1)
     metal = db.Region(cell.shapes(index)).merged()
+    grid = units(0.005)
     grown = []
     for polygon in metal.each():
-        if polygon.area() * 1e-6 >= least_area - 1e-9:
+        if polygon.area() * DBU * DBU >= least_area - 1e-9:
             continue
-        others = metal - db.Region(polygon)
+        keep_out = (metal - db.Region(polygon)).sized(units(space) - 1)
         bbox = polygon.bbox()
-        needed = units(least_area / (bbox.width() / 1000.0)) - bbox.height()
-        for share in ((needed + 1) // 2, needed):
-            for up, down in ((share, needed - share), (needed, 0), (0, needed)):
-                step = 5
-                up, down = (up + step - 1) // step * step, (down + step - 1) // step * step
-                candidate = db.Box(bbox.left, bbox.bottom - down, bbox.right, bbox.top + up)
-                keep_out = others.sized(units(space) - 1)
-                if not (db.Region(candidate) & keep_out).is_empty():
-                    continue
+        needed = units(least_area / (bbox.width() * DBU)) - bbox.height()
+        needed = -(-needed // (2 * grid)) * 2 * grid
+        for up, down in ((needed // 2, needed // 2), (needed, 0), (0, needed)):
+            candidate = db.Box(bbox.left, bbox.bottom - down, bbox.right, bbox.top + up)
+            if (db.Region(candidate) & keep_out).is_empty():
                 grown.append(candidate)
                 break
-            else:
-                continue
-            break
         else:
             raise PostError(f"{cell.name}: a Metal1 island at {bbox.center()} is under {least_area} um2 and can't grow")
     for candidate in grown:
