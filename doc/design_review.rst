@@ -267,7 +267,8 @@ the plan and the specification, without simulation.
 
 We ran the third case on ys_th22_1 with ``python tests/cases/charge_share_probe.py``
 (deck benches/charge_share_probe.sp) on the netlist that ``signoff extract``
-wrote from the layout of this commit. It covers tt at 1.20 V and 25 C, ff at
+wrote from the layout built at commit 02836b5, and got the same figures as on
+the build of commit 4f252ca. It covers tt at 1.20 V and 25 C, ff at
 1.32 V and -40 C, fs and sf at 1.08 V and -40 C, and ss at 1.08 V and 125 C,
 with 20 ps and 200 ps input edges and all four orders of the two inputs, in 40
 ngspice runs. The gate kept its state in every run:
@@ -281,7 +282,7 @@ ngspice runs. The gate kept its state in every run:
 We read this as the effect of the stack order. B drives the device next to Y
 in both stacks, so while B moves, the opposite device on Y is still on and
 takes most of the charge. The edge of B also pulls Y the other way through its
-gate capacitance, and the probe did not separate the two effects. Deeper stacks (THand0, TH34w2)
-are not built yet, and the rule stays with the hysteresis bench in
-signoff/pending. The probe is not part of CI, and its figures are not checked
+gate capacitance, and the probe did not separate the two effects. Deeper
+stacks (THand0, TH34w2) are not built yet, and the rule stays with the
+hysteresis bench in signoff/pending. The probe is not part of CI, and its figures are not checked
 against a second simulation.
