@@ -70,7 +70,7 @@ transistor_offset_y = 480
 
 routing_grid_pitch_x = 480
 routing_grid_pitch_y = 420
-grid_offset_x = 480
+grid_offset_x = 0
 grid_offset_y = 0
 
 # The rail lines must be grid rows, or the supplies get no terminals.

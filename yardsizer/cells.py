@@ -5,7 +5,7 @@ from yardsizer import tomlfile
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_FILE = ROOT / "tech" / "cells.toml"
 STYLES = ("semi-static", "differential", "static", "no logic")
-GENERATORS = ("lclayout", "draw")
+PLACEMENTS = ("lclayout", "euler")
 
 
 class CellError(ValueError):
@@ -19,10 +19,11 @@ def load(path=CELLS_FILE):
             raise CellError(f"{name}: cell names start with ys_")
         if entry.get("style") not in STYLES:
             raise CellError(f"{name}: unknown style {entry.get('style')!r}")
-        if entry.get("generator") not in GENERATORS:
-            raise CellError(f"{name}: unknown generator {entry.get('generator')!r}")
-        if not entry.get("reason"):
-            raise CellError(f"{name}: the generator needs a written reason")
+        if entry.get("style") != "no logic":
+            if entry.get("placement") not in PLACEMENTS:
+                raise CellError(f"{name}: unknown placement {entry.get('placement')!r}")
+            if not entry.get("reason"):
+                raise CellError(f"{name}: the placement needs a written reason")
     return table
 
 

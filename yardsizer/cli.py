@@ -1,16 +1,20 @@
 import argparse
+import json
+import os
 import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from yardsizer import cells, coverage, lef, styles, verilog
-from yardsizer.layout import draw, lctech, post
+from yardsizer import cells, coverage, lef, rules, styles, template, verilog
+from yardsizer.layout import draw, lctech, pins, post
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 PLACEMENTS = ROOT / "tech" / "placement"
+PLACED_BY = "yardsizer place {cell} (lclayout 0.0.18 with build/tech/lclayout_tech.py)"
 
 # committed view, built view
 VIEWS = [
@@ -33,6 +37,7 @@ def write(path, text):
     path.write_text(text)
 
 
+# PLACEMENT BY LCLAYOUT
 def lclayout_command():
     command = Path(sys.executable).parent / "lclayout"
     if not command.exists():
@@ -40,83 +45,123 @@ def lclayout_command():
     return str(command)
 
 
-def run_lclayout(name, circuit, placement, fresh=False):
-    folder = BUILD / "lclayout"
+def run_lclayout(name, circuit):
+    """Let lclayout place and route a cell afresh; returns its placement."""
+    folder = BUILD / "lclayout" / name
+    shutil.rmtree(folder, ignore_errors=True)
     output = folder / "out"
-    output.mkdir(parents=True, exist_ok=True)
+    output.mkdir(parents=True)
     netlist = folder / f"{name}.sp"
     write(netlist, styles.lclayout_spice(circuit))
-    stored = folder / f"{name}.json"
-    if fresh:
-        stored.unlink(missing_ok=True)
-    else:
-        if not placement.is_file():
-            raise BuildError(f"{name}: no stored placement at {placement}; run 'yardsizer place {name}'")
-        shutil.copyfile(placement, stored)
+    placement = folder / f"{name}.json"
     log = folder / f"{name}.log"
-    gds = output / f"{name}.gds"
-    gds.unlink(missing_ok=True)
     with log.open("w") as handle:
         result = subprocess.run(
             [lclayout_command(), "--cell", name, "--netlist", str(netlist), "--tech", str(BUILD / "tech" / "lclayout_tech.py"),
-             "--output-dir", str(output), "--placement-file", str(stored)],
+             "--output-dir", str(output), "--placement-file", str(placement)],
             stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text()
-    if result.returncode != 0 or "LVS result: SUCCESS" not in text or not gds.is_file():
+    if result.returncode != 0 or "LVS result: SUCCESS" not in log.read_text() or not placement.is_file():
         raise BuildError(f"{name}: lclayout failed (exit {result.returncode}); see {log}")
-    return gds, stored
+    return json.loads(placement.read_text())
 
 
-def build_cell(name, entry):
-    circuit = styles.schematic(name, entry)
-    write(BUILD / "cells" / f"{name}.spice", styles.spice(circuit))
+def placement_key(placement):
+    return placement.get("transistor_locations"), placement.get("transistor_nets")
 
-    if entry["generator"] == "lclayout":
-        raw, _ = run_lclayout(name, circuit, PLACEMENTS / f"{name}.json")
+
+def placed_cells(table):
+    return [name for name, entry in table.items() if entry.get("placement") == "lclayout"]
+
+
+def place(names, table):
+    write(BUILD / "tech" / "lclayout_tech.py", lctech.render())
+    for name in names:
+        entry = table[name]
+        if entry.get("placement") != "lclayout":
+            raise BuildError(f"{name} is not placed by lclayout in its cell table")
+        placement = run_lclayout(name, styles.schematic(name, entry))
+        placement["generated_by"] = PLACED_BY.format(cell=name)
+        write(PLACEMENTS / f"{name}.json", json.dumps(placement, indent=1, sort_keys=True) + "\n")
+        print(f"stored {PLACEMENTS / f'{name}.json'}", flush=True)
+
+
+def check_placements(names, table, workers):
+    """Place every cell again and compare with the stored placement."""
+    write(BUILD / "tech" / "lclayout_tech.py", lctech.render())
+
+    def one(name):
+        start = time.monotonic()
+        stored = PLACEMENTS / f"{name}.json"
+        if not stored.is_file():
+            return name, f"no stored placement at {stored}", 0.0
+        fresh = run_lclayout(name, styles.schematic(name, table[name]))
+        same = placement_key(fresh) == placement_key(json.loads(stored.read_text()))
+        return name, None if same else "lclayout placed it differently from the stored placement", time.monotonic() - start
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(one, names))
+    failed = []
+    for name, problem, seconds in results:
+        print(f"{name}: {problem or 'same placement'}, {seconds:.1f} s", flush=True)
+        if problem:
+            failed.append(name)
+    if failed:
+        raise BuildError(f"placement differs or is missing for {', '.join(failed)}")
+
+
+# BUILD
+def slots_of(name, entry, circuit):
+    how = entry.get("placement")
+    if how == "lclayout":
+        return draw.read_placement(PLACEMENTS / f"{name}.json", circuit)
+    if how == "euler":
+        return draw.euler_placement(circuit)
+    raise BuildError(f"{name}: unknown placement {how!r}")
+
+
+def build_cell(name, entry, out, kit_template, kit_rules):
+    circuit = styles.schematic(name, entry, kit_template)
+    write(out / "cells" / f"{name}.spice", styles.spice(circuit))
+
+    raw = out / "draw" / f"{name}.gds"
+    if circuit.devices:
+        drawing = draw.draw_circuit(circuit, slots_of(name, entry, circuit), raw, kit_template, kit_rules)
     else:
-        raw = BUILD / "draw" / f"{name}.gds"
-        draw.draw(name, raw)
-    final = BUILD / "gds" / f"{name}.gds"
-    width = post.finish(raw, final, name)
+        drawing = draw.draw_empty(circuit, entry.get("sites", 1), raw, kit_template)
+    final = out / "gds" / f"{name}.gds"
+    width = post.finish(raw, final, name, circuit.ports, kit_template, kit_rules)
+    sites = pins.check_file(final, name, circuit.ports, kit_template, kit_rules)
 
-    write(BUILD / "lef" / f"{name}.lef", lef.macro_lef(final, name))
+    write(out / "lef" / f"{name}.lef", lef.macro_lef(final, circuit, kit_template))
     if entry["style"] == "semi-static":
         model = verilog.write_model(name, entry["gate"])
     elif entry.get("function") == "inverter":
         model = verilog.write_inverter(name)
     else:
         model = verilog.write_no_logic(name)
-    write(BUILD / "verilog" / f"{name}.v", model)
-    return width
+    write(out / "verilog" / f"{name}.v", model)
+    return width, sites
 
 
-def build(names=None):
-    table = cells.load()
+def build(names=None, table_path=cells.CELLS_FILE, out=BUILD):
+    table = cells.load(table_path)
     names = names or list(table)
-    missing = coverage.missing_rows(table, coverage.spec_figures())
-    if missing:
-        rows = ", ".join(f"{kind} of {name}" for name, kind in missing)
-        raise BuildError(f"state-holding cells without a binding sign-off row: {rows}")
-    write(BUILD / "tech" / "lclayout_tech.py", lctech.render())
-    write(BUILD / "lef" / "ys_site.lef", lef.site_lef())
+    if Path(table_path).resolve() == cells.CELLS_FILE.resolve():
+        missing = coverage.missing_rows(table, coverage.spec_figures())
+        if missing:
+            rows = ", ".join(f"{kind} of {name}" for name, kind in missing)
+            raise BuildError(f"state-holding cells without a binding sign-off row: {rows}")
+    kit_template = template.load()
+    kit_rules = rules.load()
+    write(BUILD / "tech" / "lclayout_tech.py", lctech.render(kit_template, kit_rules))
+    write(out / "lef" / "ys_site.lef", lef.site_lef(kit_template))
     for name in names:
         if name not in table:
-            raise BuildError(f"no cell {name} in tech/cells.toml")
+            raise BuildError(f"no cell {name} in {table_path}")
         start = time.monotonic()
-        width = build_cell(name, table[name])
-        print(f"{name}: {table[name]['generator']}, {width:.2f} um wide, {time.monotonic() - start:.1f} s", flush=True)
-
-
-def place(name):
-    table = cells.load()
-    entry = table[name]
-    if entry["generator"] != "lclayout":
-        raise BuildError(f"{name} is drawn by {entry['generator']}, which stores no placement")
-    write(BUILD / "tech" / "lclayout_tech.py", lctech.render())
-    _, stored = run_lclayout(name, styles.schematic(name, entry), None, fresh=True)
-    PLACEMENTS.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(stored, PLACEMENTS / f"{name}.json")
-    print(f"stored {PLACEMENTS / f'{name}.json'}")
+        width, sites = build_cell(name, table[name], out, kit_template, kit_rules)
+        where = ", ".join(f"{net} at x = {x:.2f}" for net, (x, _) in sorted(sites.items()))
+        print(f"{name}: {width:.2f} um wide, {time.monotonic() - start:.1f} s{'; pins ' + where if where else ''}", flush=True)
 
 
 def views():
@@ -137,19 +182,32 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     build_parser = commands.add_parser("build", help="schematics, layout, LEF and Verilog of every cell")
     build_parser.add_argument("cells", nargs="*")
-    place_parser = commands.add_parser("place", help="let lclayout place a cell afresh and store the placement")
-    place_parser.add_argument("cell")
+    build_parser.add_argument("--table", default=str(cells.CELLS_FILE), help="cell table (default tech/cells.toml)")
+    build_parser.add_argument("--out", default=str(BUILD), help="folder for the views (default build)")
+    place_parser = commands.add_parser("place", help="let lclayout place cells afresh and store the placements")
+    place_parser.add_argument("cells", nargs="*")
+    place_parser.add_argument("--table", default=str(cells.CELLS_FILE))
+    place_parser.add_argument("--check", action="store_true", help="compare fresh placements with the stored ones")
+    place_parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
     commands.add_parser("views", help="copy the built views over the committed ones")
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
-            build(args.cells)
+            build(args.cells, args.table, Path(args.out))
         elif args.command == "place":
-            place(args.cell)
+            table = cells.load(args.table)
+            names = args.cells or placed_cells(table)
+            unknown = [name for name in names if name not in table]
+            if unknown:
+                raise BuildError(f"no cell {', '.join(unknown)} in {args.table}")
+            if args.check:
+                check_placements(names, table, args.workers)
+            else:
+                place(names, table)
         else:
             views()
     except (BuildError, post.PostError, draw.DrawError, lef.LefError, cells.CellError, styles.StyleError,
-            coverage.CoverageError) as error:
+            coverage.CoverageError, pins.PinError) as error:
         sys.exit(f"yardsizer: {error}")
 
 

@@ -61,8 +61,9 @@ def site_lef(template=None):
     ])
 
 
-def macro_lef(gds, name, template=None):
+def macro_lef(gds, circuit, template=None):
     template = template or cell_template.load()
+    name = circuit.name
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(name)
@@ -76,8 +77,9 @@ def macro_lef(gds, name, template=None):
     if outline.left != 0 or outline.bottom != 0:
         raise LefError(f"{name}: prBoundary does not start at the origin")
 
-    circuit = styles.schematic(name)
-    inputs = [port for port in circuit.ports if port not in ("VDD", "VSS") and port not in ("Z", "Y", "Z_N")]
+    gates = {device.gate for device in circuit.devices}
+    diffusion = {net for device in circuit.devices for net in (device.drain, device.source)}
+    inputs = [port for port in circuit.ports if port in gates and port not in diffusion]
     metal1 = db.Region(cell.shapes(layer(layout, METAL1))).merged()
     labels = {}
     for shape in cell.shapes(layer(layout, METAL1_TEXT)).each():
@@ -137,7 +139,11 @@ def main(argv=None):
     parser.add_argument("target")
     parser.add_argument("--gds")
     args = parser.parse_args(argv)
-    text = site_lef() if args.name == "ys_site" else macro_lef(args.gds, args.name)
+    if args.name == "ys_site":
+        text = site_lef()
+    else:
+        from yardsizer import cells
+        text = macro_lef(args.gds, styles.schematic(args.name, cells.cell(args.name)))
     Path(args.target).parent.mkdir(parents=True, exist_ok=True)
     Path(args.target).write_text(text)
 

@@ -30,15 +30,16 @@ def values(template, rules):
     column = nm(template["columns"]["pitch"])
     height = nm(site["height"])
     track = nm(template["tracks"]["metal1"]["pitch"])
+    vertical = template["tracks"]["metal2"]
     return {
         "unit_cell_width": column,
         "unit_cell_height": height,
         "transistor_offset_y": nm(template["devices"]["offset"]),
         "gate_extension": nm(rules["Gat.c"]),
-        "routing_grid_pitch_x": column // 2,
+        "routing_grid_pitch_x": nm(vertical["pitch"]),
         "routing_grid_pitch_y": track,
-        "grid_offset_x": column // 2,
-        "grid_offset_y": 0,
+        "grid_offset_x": nm(vertical["offset"]),
+        "grid_offset_y": nm(template["tracks"]["metal1"]["offset"]),
         "grid_ys": list(range(0, height + 1, track)),
         "power_rail_width": nm(template["rails"]["width"]),
         "minimum_gate_width_nfet": nm(rules["Act.a"]),

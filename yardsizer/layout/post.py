@@ -5,7 +5,6 @@ from pathlib import Path
 import klayout.db as db
 
 from yardsizer import rules as kit_rules
-from yardsizer import styles
 from yardsizer import template as cell_template
 from yardsizer.layout.geometry import (ACTIV, CONT, DBU, METAL1, METAL1_PIN, METAL1_TEXT, NWELL,
                                        PR_BOUNDARY, PSD, box, layer, region, units)
@@ -150,7 +149,7 @@ def cell_width(layout, cell, template):
     return bbox.right / 1000.0
 
 
-def finish(source, target, name, template=None, rules=None):
+def finish(source, target, name, ports, template=None, rules=None):
     template = template or cell_template.load()
     rules = rules or kit_rules.load()
     layout = db.Layout()
@@ -161,7 +160,6 @@ def finish(source, target, name, template=None, rules=None):
     if cell is None:
         raise PostError(f"{source}: no cell {name}")
     cell.flatten(True)
-    ports = styles.schematic(name).ports
 
     labels = read_labels(layout, cell)
     delete_texts(layout, cell)
@@ -188,9 +186,10 @@ def main(argv=None):
     parser.add_argument("name")
     parser.add_argument("source")
     parser.add_argument("target")
+    parser.add_argument("ports", nargs="+")
     args = parser.parse_args(argv)
     try:
-        width = finish(args.source, args.target, args.name)
+        width = finish(args.source, args.target, args.name, args.ports)
     except PostError as error:
         sys.exit(f"post: {error}")
     print(f"{args.name}: {width:.2f} um wide")
