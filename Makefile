@@ -3,7 +3,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
-.PHONY: all venv build views place signoff test clean
+.PHONY: all venv build views place placements generality signoff test clean
 
 all: build signoff
 
@@ -24,6 +24,17 @@ views: build
 
 place: $(STAMP)
 	$(BIN)/yardsizer place $(CELL)
+
+# place every cell again with lclayout and compare with the stored placements
+placements: $(STAMP)
+	$(BIN)/yardsizer place --check
+	$(BIN)/yardsizer place --check --table tech/generality.toml
+
+# gates that are not library cells, through the same drawing; a cell that can't be drawn is left out
+# of build/generality, so signoff reports it
+generality: $(STAMP) build
+	$(BIN)/yardsizer build --keep-going --table tech/generality.toml --out build/generality
+	signoff run signoff/generality.toml --only drc,lvs
 
 signoff:
 	signoff run signoff/yardsizer.toml

@@ -1,6 +1,7 @@
 import argparse
 import json
 import os
+import platform
 import shutil
 import subprocess
 import sys
@@ -14,6 +15,10 @@ from yardsizer.layout import draw, lctech, pins, post
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 PLACEMENTS = ROOT / "tech" / "placement"
+# lclayout 0.0.18 breaks ties between equal Euler tours by set order, and on Python 3.11 that follows
+# string hashing and the address of None, so it runs with a fixed hash seed and no address randomisation.
+LCLAYOUT_ENV = {**os.environ, "PYTHONHASHSEED": "0"}
+STEADY = ["setarch", platform.machine(), "--addr-no-randomize"]
 PLACED_BY = "yardsizer place {cell} (lclayout 0.0.18 with build/tech/lclayout_tech.py)"
 
 # committed view, built view
@@ -57,9 +62,9 @@ def run_lclayout(name, circuit):
     log = folder / f"{name}.log"
     with log.open("w") as handle:
         result = subprocess.run(
-            [lclayout_command(), "--cell", name, "--netlist", str(netlist), "--tech", str(BUILD / "tech" / "lclayout_tech.py"),
+            [*STEADY, lclayout_command(), "--cell", name, "--netlist", str(netlist), "--tech", str(BUILD / "tech" / "lclayout_tech.py"),
              "--output-dir", str(output), "--placement-file", str(placement)],
-            stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+            stdout=handle, stderr=subprocess.STDOUT, cwd=folder, env=LCLAYOUT_ENV)
     if result.returncode != 0 or "LVS result: SUCCESS" not in log.read_text() or not placement.is_file():
         raise BuildError(f"{name}: lclayout failed (exit {result.returncode}); see {log}")
     return json.loads(placement.read_text())
@@ -143,7 +148,12 @@ def build_cell(name, entry, out, kit_template, kit_rules):
     return width, sites
 
 
-def build(names=None, table_path=cells.CELLS_FILE, out=BUILD):
+def remove_views(name, out):
+    for folder, suffix in (("cells", "spice"), ("draw", "gds"), ("gds", "gds"), ("lef", "lef"), ("verilog", "v")):
+        (out / folder / f"{name}.{suffix}").unlink(missing_ok=True)
+
+
+def build(names=None, table_path=cells.CELLS_FILE, out=BUILD, keep_going=False):
     table = cells.load(table_path)
     names = names or list(table)
     if Path(table_path).resolve() == cells.CELLS_FILE.resolve():
@@ -159,7 +169,14 @@ def build(names=None, table_path=cells.CELLS_FILE, out=BUILD):
         if name not in table:
             raise BuildError(f"no cell {name} in {table_path}")
         start = time.monotonic()
-        width, sites = build_cell(name, table[name], out, kit_template, kit_rules)
+        try:
+            width, sites = build_cell(name, table[name], out, kit_template, kit_rules)
+        except (draw.DrawError, post.PostError, pins.PinError, lef.LefError, styles.StyleError) as error:
+            if not keep_going:
+                raise
+            remove_views(name, out)
+            print(f"{name}: NOT BUILT: {error}", flush=True)
+            continue
         where = ", ".join(f"{net} at x = {x:.2f}" for net, (x, _) in sorted(sites.items()))
         print(f"{name}: {width:.2f} um wide, {time.monotonic() - start:.1f} s{'; pins ' + where if where else ''}", flush=True)
 
@@ -184,6 +201,7 @@ def main(argv=None):
     build_parser.add_argument("cells", nargs="*")
     build_parser.add_argument("--table", default=str(cells.CELLS_FILE), help="cell table (default tech/cells.toml)")
     build_parser.add_argument("--out", default=str(BUILD), help="folder for the views (default build)")
+    build_parser.add_argument("--keep-going", action="store_true", help="leave out a cell that can't be built and go on")
     place_parser = commands.add_parser("place", help="let lclayout place cells afresh and store the placements")
     place_parser.add_argument("cells", nargs="*")
     place_parser.add_argument("--table", default=str(cells.CELLS_FILE))
@@ -193,7 +211,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
-            build(args.cells, args.table, Path(args.out))
+            build(args.cells, args.table, Path(args.out), args.keep_going)
         elif args.command == "place":
             table = cells.load(args.table)
             names = args.cells or placed_cells(table)

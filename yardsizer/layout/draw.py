@@ -324,6 +324,7 @@ class Router:
         for name in cell.signals:
             net(name)
         self.nets = nets
+        self.crossed = []
 
         # TRACKS
         top = {row: max([terminal.height for terminal in frame.terminals if terminal.row == row] or [0.0]) for row in ROWS}
@@ -455,6 +456,13 @@ class Router:
 
         return dict(chosen) if search(0) else None
 
+    def crossings(self, spans):
+        """Pairs of nets that no two tracks can serve, as each one's trunk passes the other's stub."""
+        rules = self.constraints(spans)
+        tracks = range(len(self.tracks))
+        return [pair for pair, checks in sorted(rules.items())
+                if not any(all(check(ta, tb) for check in checks) for ta in tracks for tb in tracks)]
+
     def route(self):
         """A Route, or the pins that could get no distinct Metal2 track."""
         if not self.tracks:
@@ -466,12 +474,14 @@ class Router:
             return None, starved
         ordered = sorted(pins, key=lambda net: net.name)
         matched = False
+        tried = None
         for choice in itertools.product(*(options[net.name] for net in ordered)):
             if len({x for x, _ in choice}) < len(choice):
                 continue
             matched = True
             chosen = dict(zip((net.name for net in ordered), choice))
             spans = {name: self.extent(net, *chosen.get(name, (None, "both"))) for name, net in self.nets.items()}
+            tried = tried or spans
             track = self.assign(spans)
             if track is not None:
                 for name, net in self.nets.items():
@@ -480,6 +490,7 @@ class Router:
                 return Route(self.tracks, track, sites, self.nets), []
         if not matched:
             return None, [net.name for net in ordered]
+        self.crossed = self.crossings(tried)
         return None, []
 
 
@@ -660,12 +671,15 @@ def plan(circuit, slots, template, rules):
     pitch = template["tracks"]["metal2"]["pitch"]
     offset = template["tracks"]["metal2"]["offset"]
     found = []
+    crossed = set()
     for relaxed in (False, True):
         for extra in (0, 1):
             forced = {}
             for _ in range(PASSES):
                 frame = cell.frame(forced, relaxed, extra)
-                route, starved = Router(cell, frame).route()
+                router = Router(cell, frame)
+                route, starved = router.route()
+                crossed.update(router.crossed)
                 if route is not None:
                     found.append((frame.width, relaxed, extra, frame, route))
                     break
@@ -677,7 +691,9 @@ def plan(circuit, slots, template, rules):
                 x = frame.columns[column]
                 forced[column] = round(offset + (math.floor((x - offset) / pitch + 1e-6) + 1) * pitch, 3)
     if not found:
-        raise DrawError(f"{circuit.name}: no Metal1 routing found between the rows for this placement")
+        why = "; ".join(f"{a} and {b} cross" for a, b in sorted(crossed))
+        raise DrawError(f"{circuit.name}: no Metal1 routing found between the rows for this placement"
+                        + (f" ({why}: one layer can't connect both)" if why else ""))
     _, _, _, frame, route = min(found, key=lambda item: item[:3])
     return cell, frame, route
 
