@@ -3,6 +3,10 @@ VENV := .venv
 BIN := $(VENV)/bin
 STAMP := $(VENV)/.installed
 
+# The package is installed in editable form from wherever the venv was made, so a copy of the tree
+# (a fault's copy, say) must put its own sources first.
+export PYTHONPATH := $(CURDIR)
+
 .PHONY: all venv build views place placements generality signoff test clean
 
 all: build signoff
