@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 from lclayout.data_types import ChannelType
@@ -6,6 +8,10 @@ from lccommon.net_util import load_transistor_netlist
 from yardsizer import cells, lef, rules, styles, template
 from yardsizer.layout import draw, post
 from yardsizer.layout.geometry import ACTIV, CONT, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, PSD, box, layer
+
+
+PLACEMENTS = Path(__file__).resolve().parent.parent / "tech" / "placement"
+TAP_PORTS = ["VDD", "VSS"]
 
 
 @pytest.fixture(scope="module")
@@ -73,7 +79,7 @@ def rails_layout(tmp_path, name, width, labels=("VDD", "VSS"), extra=None):
 def test_post_adds_ties_wells_and_labels(tmp_path):
     source = rails_layout(tmp_path, "ys_tap_1", 0.48)
     target = tmp_path / "tap.gds"
-    assert post.finish(source, target, "ys_tap_1") == pytest.approx(0.48)
+    assert post.finish(source, target, "ys_tap_1", TAP_PORTS) == pytest.approx(0.48)
     layout, cell, found = texts(target, "ys_tap_1")
     assert sorted(found) == [(METAL1_TEXT, "VDD"), (METAL1_TEXT, "VSS")]
     assert region(layout, cell, ACTIV).count() == 2
@@ -90,14 +96,14 @@ def test_post_deletes_every_foreign_text(tmp_path):
         cell.shapes(layer(layout, METAL1_TEXT)).insert(db.Text("NS1", db.Trans(db.Point(240, 0))))
     source = rails_layout(tmp_path, "ys_tap_1", 0.48, extra=foreign)
     target = tmp_path / "tap.gds"
-    post.finish(source, target, "ys_tap_1")
+    post.finish(source, target, "ys_tap_1", TAP_PORTS)
     _, _, found = texts(target, "ys_tap_1")
     assert sorted(text for _, text in found) == ["VDD", "VSS"]
 
 
 def test_post_refuses_a_width_off_the_site(tmp_path):
     with pytest.raises(post.PostError):
-        post.finish(rails_layout(tmp_path, "ys_tap_1", 0.50), tmp_path / "tap.gds", "ys_tap_1")
+        post.finish(rails_layout(tmp_path, "ys_tap_1", 0.50), tmp_path / "tap.gds", "ys_tap_1", TAP_PORTS)
 
 
 def test_post_refuses_a_missing_rail(tmp_path):
@@ -105,12 +111,12 @@ def test_post_refuses_a_missing_rail(tmp_path):
         cell.shapes(layer(layout, METAL1)).clear()
         cell.shapes(layer(layout, METAL1)).insert(box(0, -0.22, 0.48, 0.22))
     with pytest.raises(post.PostError):
-        post.finish(rails_layout(tmp_path, "ys_tap_1", 0.48, extra=cut), tmp_path / "tap.gds", "ys_tap_1")
+        post.finish(rails_layout(tmp_path, "ys_tap_1", 0.48, extra=cut), tmp_path / "tap.gds", "ys_tap_1", TAP_PORTS)
 
 
 def test_post_refuses_a_port_without_label(tmp_path):
     with pytest.raises(post.PostError):
-        post.finish(rails_layout(tmp_path, "ys_inv_1", 1.92), tmp_path / "inv.gds", "ys_inv_1")
+        post.finish(rails_layout(tmp_path, "ys_inv_1", 1.92), tmp_path / "inv.gds", "ys_inv_1", ["A", "Y", "VDD", "VSS"])
 
 
 def test_small_metal1_island_grows(tmp_path, kit_rules):
@@ -138,25 +144,22 @@ def test_boxed_in_island_is_refused(kit_rules):
 
 # DRAWN CELLS
 def test_th22_is_drawn_in_seven_sites(tmp_path):
+    circuit = styles.schematic("ys_th22_1")
     raw = tmp_path / "th22.gds"
-    assert draw.draw("ys_th22_1", raw) == pytest.approx(7 * 0.48)
+    drawing = draw.draw_circuit(circuit, draw.read_placement(PLACEMENTS / "ys_th22_1.json", circuit), raw)
+    assert drawing.width == pytest.approx(7 * 0.48)
     final = tmp_path / "final.gds"
-    post.finish(raw, final, "ys_th22_1")
+    post.finish(raw, final, "ys_th22_1", circuit.ports)
     layout, cell, found = texts(final, "ys_th22_1")
     assert sorted(text for _, text in found) == ["A", "B", "VDD", "VSS", "Z"]
     assert all(pair == METAL1_TEXT for pair, _ in found)
 
 
-def test_draw_refuses_a_cell_it_has_no_drawing_for():
-    with pytest.raises(draw.DrawError):
-        draw.draw("ys_inv_1", "unused.gds")
-
-
 # LEF
 def test_lef_of_the_tap(tmp_path):
     final = tmp_path / "tap.gds"
-    post.finish(rails_layout(tmp_path, "ys_tap_1", 0.48), final, "ys_tap_1")
-    text = lef.macro_lef(final, "ys_tap_1")
+    post.finish(rails_layout(tmp_path, "ys_tap_1", 0.48), final, "ys_tap_1", TAP_PORTS)
+    text = lef.macro_lef(final, styles.schematic("ys_tap_1"))
     assert "SIZE 0.48 BY 5.04 ;" in text
     assert "SITE ys_site ;" in text
     assert text.index("PIN VDD") < text.index("PIN VSS")
@@ -166,7 +169,7 @@ def test_lef_of_the_tap(tmp_path):
 def test_lef_refuses_a_layout_without_boundary(tmp_path):
     source = rails_layout(tmp_path, "ys_tap_1", 0.48)
     with pytest.raises(lef.LefError):
-        lef.macro_lef(source, "ys_tap_1")
+        lef.macro_lef(source, styles.schematic("ys_tap_1"))
 
 
 def test_site_lef():

@@ -1,6 +1,6 @@
 import pytest
 
-from yardsizer import cells, styles
+from yardsizer import cells, styles, template
 
 SIZES = {key: {"w": 0.74, "l": 0.13} for key in
          ("set_nmos", "reset_pmos", "output_nmos", "output_pmos", "keeper_nmos", "keeper_pmos")}
@@ -79,15 +79,50 @@ def test_unknown_style():
         styles.schematic("ys_x_1", {"style": "domino"})
 
 
-def test_cell_table_refuses_unknown_generator(tmp_path):
+def test_cell_table_refuses_unknown_placement(tmp_path):
     path = tmp_path / "cells.toml"
-    path.write_text('[ys_x_1]\nstyle = "static"\ngenerator = "magic"\nreason = "x"\n')
+    path.write_text('[ys_x_1]\nstyle = "static"\nplacement = "magic"\nreason = "x"\n')
     with pytest.raises(cells.CellError):
         cells.load(path)
 
 
 def test_cell_table_needs_a_reason(tmp_path):
     path = tmp_path / "cells.toml"
-    path.write_text('[ys_x_1]\nstyle = "static"\ngenerator = "draw"\n')
+    path.write_text('[ys_x_1]\nstyle = "static"\nplacement = "euler"\n')
     with pytest.raises(cells.CellError):
         cells.load(path)
+
+
+# FINGERS
+X2 = {"style": "semi-static", "gate": "TH22", **SIZES, "output_nmos": {"w": 1.48, "l": 0.13}, "output_pmos": {"w": 2.24, "l": 0.13}}
+
+
+def test_wide_output_pmos_splits_into_equal_fingers_within_the_row():
+    kit = template.load()
+    limits = styles.finger_limits(kit)
+    circuit = styles.schematic("ys_th22_2", X2)
+    fingers = [device for device in circuit.devices if device.name.startswith("XPO")]
+    assert [device.w for device in fingers] == pytest.approx([1.12, 1.12])
+    assert {(device.drain, device.gate, device.source) for device in fingers} == {("Z", "Y", "VDD")}
+    top = kit["site"]["height"] - kit["devices"]["offset"]
+    for device in circuit.devices:
+        assert device.w <= limits[device.kind] + 1e-9
+        if device.kind == "p":
+            assert top - device.w >= kit["devices"]["pmos_bottom"] - 1e-9
+
+
+@pytest.mark.parametrize("kind, key", [("n", "output_nmos"), ("p", "output_pmos")])
+def test_a_device_of_exactly_one_finger_stays_whole(kind, key):
+    limits = styles.finger_limits(template.load())
+    entry = {**X2, key: {"w": limits[kind], "l": 0.13}}
+    names = [device.name for device in styles.schematic("ys_th22_x", entry).devices]
+    assert ("XNO" if kind == "n" else "XPO") in names
+
+
+@pytest.mark.parametrize("kind, key", [("n", "output_nmos"), ("p", "output_pmos")])
+def test_a_device_just_past_one_finger_splits(kind, key):
+    limits = styles.finger_limits(template.load())
+    entry = {**X2, key: {"w": round(limits[kind] + 0.01, 3), "l": 0.13}}
+    stem = "XNO" if kind == "n" else "XPO"
+    names = [device.name for device in styles.schematic("ys_th22_x", entry).devices if device.name.startswith(stem)]
+    assert names == [f"{stem}_1", f"{stem}_2"]

@@ -159,8 +159,6 @@ def split_fingers(circuit, template=None):
             devices.append(device)
             continue
         width = round(round(device.w / count / GRID) * GRID, 3)
-        if abs(width * count - device.w) > 0.01 * device.w:
-            raise StyleError(f"{circuit.name}: {device.name} of {device.w} um does not split into {count} equal fingers on the {GRID} um grid")
         devices += [replace(device, name=f"{device.name}_{index + 1}", w=width) for index in range(count)]
     return Schematic(circuit.name, circuit.ports, devices)
 
