@@ -148,8 +148,9 @@ def build_cell(name, entry, out, kit_template, kit_rules):
     return width, sites
 
 
-def remove_views(name, out):
-    for folder, suffix in (("cells", "spice"), ("draw", "gds"), ("gds", "gds"), ("lef", "lef"), ("verilog", "v")):
+def remove_layout(name, out):
+    # The schematic stays, because it comes from the cell table alone and other cells' LVS reads it.
+    for folder, suffix in (("draw", "gds"), ("gds", "gds"), ("lef", "lef"), ("verilog", "v")):
         (out / folder / f"{name}.{suffix}").unlink(missing_ok=True)
 
 
@@ -174,7 +175,7 @@ def build(names=None, table_path=cells.CELLS_FILE, out=BUILD, keep_going=False):
         except (draw.DrawError, post.PostError, pins.PinError, lef.LefError, styles.StyleError) as error:
             if not keep_going:
                 raise
-            remove_views(name, out)
+            remove_layout(name, out)
             print(f"{name}: NOT BUILT: {error}", flush=True)
             continue
         where = ", ".join(f"{net} at x = {x:.2f}" for net, (x, _) in sorted(sites.items()))
