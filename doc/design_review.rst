@@ -6,10 +6,13 @@ The plan was put to a design review before any cell was designed. The
 reviewers had only the requirements and the plan. They worked concrete cases
 with the kit's rule values and short ngspice runs on its models, and they
 reported only faults for which they could show a failing case. The plan was
-changed for every finding.
+reviewed again after the first cells were built, and it was changed for every
+finding of both reviews.
 
-The present work takes the first cells (ys_th22_1, ys_inv_1 and ys_tap_1)
-through layout and signoff. It covers DR6, DR9, DR13, DR15 and DR16. Every
+The present work takes the first cells (ys_th22_1, ys_inv_1, ys_tap_1 and
+ys_th23w2_1) through layout and signoff. It covers DR3, DR6, DR13, DR15, DR16
+and DR18, and DR17 for the present cells. Parts of DR9 and DR19 are covered,
+and the rest of each waits for a cell or study that is not built yet. Every
 other finding waits for a later part of the work, which the status column
 names.
 
@@ -56,8 +59,9 @@ Cells, flow and studies
      - high
      - The fault's patch swaps the A and B pin labels that post.py places
        after placement. Two faults must fail lvs and logic.
-     - Faults swap_weighted_input_lvs and swap_weighted_input_logic.
-     - waits for ys_th23w2_1 and its swap faults
+     - Faults swap_weighted_input_lvs and swap_weighted_input_logic, from
+       tests/faults/swap_weighted_input.patch (see below)
+     - covered
    * - DR4
      - With 1 ps steps over 81 arc side states, characterisation takes 40 to
        75 min on 2 cores, and CI would need 84 min.
@@ -109,9 +113,10 @@ Cells, flow and studies
      - The column pitch is 0.96 um. draw.py draws narrow or long devices with
        dogbone diffusion. The keeper table records the generator of each row,
        and both generators draw the boundary points.
-     - tech/lclayout_tech.py column pitch 0.96 um; draw.py draws what
-       lclayout can't (see below)
-     - column pitch covered, dogbone drawing waits for the keeper loop
+     - tech/lclayout_tech.py column pitch 0.96 um, and the keeper corners of
+       the generality run (see below)
+     - column pitch and drawing covered, keeper table waits for the keeper
+       loop
    * - DR10
      - The bisection never checks its bracket, so two runs that share a top
        which never upsets agree on an invented charge. Its stop rule leaves
@@ -132,6 +137,14 @@ Cells, flow and studies
        are compared with the digest of the extracted netlist.
      - Fault keeper_reads_prelayout, caught in the patched copy.
      - waits for the keeper loop
+
+The swap faults of DR3 come from tests/faults/swap_weighted_input.patch,
+which swaps the A and B pin labels that the post-step places on ys_th23w2_1.
+``signoff run signoff/yardsizer.toml --only faults`` caught both. The lvs of
+ys_th23w2_1 caught swap_weighted_input_lvs, because the devices are wired
+differently (the A and B PMOS of the reset stack trade places). The logic
+check at typ_1p20V_25C caught swap_weighted_input_logic, with 9 of 96 steps
+different.
 
 Some cases were handled by sizing rather than by a change to the plan:
 
@@ -211,8 +224,110 @@ The kit's DRC then reported Gat.d with GatPoly 0.04 um from Activ. The end cap
 of the 0.58 um keeper gate sits beside the step where the Activ of its 0.74 um
 neighbours widens, because lclayout gives every device the same diffusion
 length. A post-step cannot move that step without breaking the Cnt.c
-enclosure of the neighbouring contact. ys_th22_1 is therefore drawn by
-draw.py, and tech/cells.toml gives the reason.
+enclosure of the neighbouring contact. ys_th22_1 was therefore drawn by
+draw.py before the rest of the library moved to it.
+
+draw.py now draws every cell from lclayout's placement (see DR17), with a
+dogbone diffusion for narrow devices and with long gates. The generality run
+(``signoff run signoff/generality.toml --only drc,lvs``) drew the keeper
+corners of ys_th22_1 at W = 0.15 um with L = 0.13, 0.58 and 1.0 um, and all
+three passed drc and lvs. lclayout's own routing failed its LVS on the 1.0 um
+keeper, so that corner is placed by draw.py's own Euler order, and
+tech/generality.toml gives the reason. The keeper loop is not built yet, so
+the keeper table of DR9 waits for it.
+
+Review of the second plan
+-------------------------
+
+After the first cells were built, the plan moved the Metal2 grid onto the
+kit's tracks (x = 0.48k um), made draw.py one general drawing for both styles,
+ran the block through a direct OpenROAD script in place of
+OpenROAD-flow-scripts, and added rules for input errors and failed builds. The
+changed plan was read with lclayout, ngspice and the kit's rule values at hand. The Metal2
+grid, a TH23w2 and a TH22d through the general drawing, and tap placement at
+half the row length were worked through and held. Five cases failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR17
+     - lclayout does not route a cell the same way twice. Nine runs on one
+       TH23w2 with one stored placement gave two Metal1 layouts, with a
+       1.23 um segment of Y either at y = 1.60 to 1.76 um or at 2.86 to
+       3.02 um. A second check by XOR found 0.39 um2 of Metal1 different in
+       four of eight runs. lef.py writes every Metal1 shape, so a rebuilt LEF
+       would differ at random, and signoff's rebuilt check would fail about
+       half the time for each such cell.
+     - high
+     - lclayout only places each cell, and the placement is stored in
+       tech/placement/NAME.json by ``yardsizer place``. draw.py draws and
+       routes every cell from that placement, and no build uses lclayout's
+       routed GDS.
+     - ``make placements``, which places every cell again and fails on any
+       difference from the stored placement
+     - covered for the present cells
+   * - DR18
+     - lclayout's pins are 0.26 um pads joined by 0.16 um strips. A 0.19 um
+       Via1 on such a pad has 0.035 um of Metal1 on each side, and V1.c1
+       needs 0.05 um on one pair of opposite sides. The Y pin of ys_inv_1
+       cannot hold a via at any track position.
+     - medium
+     - draw.py places each pin so that a Via1 with its V1.c and V1.c1
+       enclosures fits centred on a Metal2 track. The pin check runs in every
+       build and fails it when a pin cannot hold such a via or when two pins
+       need the same track.
+     - The pin check (yardsizer/layout/pins.py) in every build, and
+       tests/test_pins.py
+     - covered
+   * - DR19
+     - The 2.24 um output PMOS of an X2 cell does not fit one finger, which
+       holds 1.90 um (from 2.66 to 4.56 um). Drawn down from 4.56 um, it ends
+       at 2.32 um, below the NWell edge at 2.35 um. Nothing in the flow splits
+       a device into fingers.
+     - medium
+     - styles.py splits a device wider than one finger (1.56 um NMOS, 1.90 um
+       PMOS) into equal fingers, written as parallel devices. A size that
+       cannot fit even when split is an input error.
+     - tests/test_styles.py on a 2.24 um output PMOS, then drc and lvs of
+       ys_th22_2
+     - finger split covered, the size error and the drc and lvs of
+       ys_th22_2 wait
+   * - DR20
+     - The rule that a failed build leaves the last good views lets a local
+       signoff, or a fault copy whose patched build fails, pass drc, lvs and
+       rebuilt on views that the present source cannot build.
+     - low
+     - A failed build removes the views of that cell from build/.
+     - A test that plants a bad size in a copy with a good build and finds
+       build/gds/NAME.gds gone
+     - waits for the repair of staged builds
+   * - DR21
+     - With a 1 ps step, the upset search takes about 17 min on 2 cores
+       (5,400 transients of 0.37 s each on the extracted TH22), and the CI
+       budget allows 9 min.
+     - low
+     - Upset transients run with a 5 ps maximum step, at 0.07 s a run and
+       about 3 min in all. The generality run and the adder's signoff have
+       rows of their own in the CI budget.
+     - Step times printed by .ci/run.
+     - waits for the upset study
+
+Euler tours in lclayout
+-----------------------
+
+The present work found a further case when it moved to stored placements.
+lclayout 0.0.18 chose between two equal Euler tours of the TH23 by set order.
+On Python 3.11 that order follows string hashing and the hash of None, which
+is an address, so two placements alternated from run to run. lclayout now runs
+with PYTHONHASHSEED=0 under ``setarch --addr-no-randomize``, and six runs of
+lclayout in that setting gave one placement.
 
 Later review of the plan
 ========================

@@ -1,6 +1,6 @@
 # yardsizer
 
-yardsizer sizes and lays out Null Convention Logic threshold gates with hysteresis as standard cells for IHP SG13G2, and proves them after extraction. Each cell starts as an entry in tech/cells.toml (gate, style, device sizes, generator). From it we write the transistor schematic, draw the layout, finish it with ties, wells and pin labels, and write the LEF abstract and the Verilog model. The gate functions come from Table 1 of the NCL paper (Implementation of Semi-Static and Differential Null Convention Logic Gates Using CNTFET Technology), and the semi-static style from its Section 2.
+yardsizer sizes and lays out Null Convention Logic threshold gates with hysteresis as standard cells for IHP SG13G2, and proves them after extraction. Each cell starts as an entry in tech/cells.toml (gate, style, device sizes, placement). From it we write the transistor schematic, let lclayout place the devices, draw and route the layout from that placement, finish it with ties, wells and pin labels, and write the LEF abstract and the Verilog model. The gate functions come from Table 1 of the NCL paper (Implementation of Semi-Static and Differential Null Convention Logic Gates Using CNTFET Technology), and the semi-static style from its Section 2.
 
 ## Set-up
 
@@ -11,9 +11,9 @@ make        # builds every cell from source, then runs signoff run signoff/yards
 make test   # the tests
 ```
 
-`make` installs a Python 3.11 venv in .venv with lclayout 0.0.18 and the klayout module 0.29.12. We pin that klayout because lclayout 0.0.18 stopped in its notch filling with 0.30.12 in the probe recorded in the plan. `make views` copies the built schematics, LEF, Verilog and lclayout technology file over the committed ones after a change. `make place CELL=ys_inv_1` lets lclayout place a cell afresh and stores the placement in tech/placement.
+`make` installs a Python 3.11 venv in .venv with lclayout 0.0.18 and the klayout module 0.29.12. We pin that klayout because lclayout 0.0.18 stopped in its notch filling with 0.30.12 in the probe recorded in the plan. `make views` copies the built schematics, LEF, Verilog and lclayout technology file over the committed ones after a change. `make place CELL=ys_inv_1` lets lclayout place a cell afresh and stores the placement in tech/placement. `make placements` places every cell again and fails when a placement differs from the stored one, and `make generality` draws the gates of tech/generality.toml and runs drc and lvs on them.
 
-The project needs these tools on PATH: `signoff` (the sign-off command of this machine), ngspice, Magic, Netgen, KLayout and Icarus Verilog. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending with its reason. That file also lists every cell, fault, study and block of the requirements that is not built yet.
+The project needs these tools on PATH: `signoff` (the sign-off command of this machine), ngspice, Magic, Netgen, KLayout, Icarus Verilog and `setarch` (util-linux). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending with its reason. That file also lists every cell, fault, study and block of the requirements that is not built yet.
 
 lctime is not served by the package registry, so characterisation will be our own ngspice runs on the netlists that `signoff extract` writes.
 
@@ -24,6 +24,7 @@ lctime is not served by the package registry, so characterisation will be our ow
 | site | `ys_site`, 0.48 x 5.04 um (12 tracks of 0.42 um), CORE, symmetry Y |
 | rails | Metal1, 0.44 um, centred on y = 0 (VSS) and y = 5.04 (VDD) |
 | ties | Activ 0.30 um high under both rails, full width, one contact a site |
+| tracks | Metal1 and Metal3 horizontal at 0.42 um from y = 0, Metal2 vertical at 0.48 um from x = 0 |
 | devices | sg13_lv_nmos from 0.48 to 2.04 um, sg13_lv_pmos from 2.66 to 4.56 um |
 | NWell | y = 2.35 to 5.43 um, 0.24 um past each side |
 | pSD | y = 2.35 to 4.86 um over the PMOS, and -0.18 to 0.18 um over the P tie |
@@ -32,21 +33,53 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 
 ## Cells
 
-| cell | function | generator | width (um) | area (um2) |
+| cell | function | placement | width (um) | area (um2) |
 |---|---|---|---|---|
-| ys_th22_1 | semi-static TH22, set AB, keeper NMOS 0.30/0.58 um | draw.py | 3.36 | 16.93 |
-| ys_inv_1 | inverter | lclayout | 1.92 | 9.68 |
-| ys_tap_1 | ties only | draw.py | 0.48 | 2.42 |
+| ys_th22_1 | semi-static TH22, set AB, keeper NMOS 0.30/0.58 um | lclayout | 3.36 | 16.93 |
+| ys_th23w2_1 | semi-static TH23w2, set A + BC, keeper NMOS 0.15/0.58 um | lclayout | 4.32 | 21.77 |
+| ys_inv_1 | inverter | lclayout | 1.44 | 7.26 |
+| ys_tap_1 | ties only | none | 0.48 | 2.42 |
 
-Areas are the lvs figures of `signoff run signoff/yardsizer.toml` on this build. tech/cells.toml gives the reason for each generator. lclayout draws ys_th22_1 with its own LVS passing, but the kit's DRC then finds Gat.d beside the 0.58 um keeper gate, so draw.py draws that cell.
+ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, at the commit that added ys_th23w2_1. Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins.
+
+## Layout
+
+lclayout places every cell with devices. Its placement, the order and orientation of the devices in each row, is stored in tech/placement/NAME.json and used by every build, so a build runs no lclayout. lclayout 0.0.18 picks between Euler tours of equal cost by set order, and on Python 3.11 that order follows the address of None, so two placements of the TH23 alternated from run to run. It therefore runs with `PYTHONHASHSEED=0` under `setarch --addr-no-randomize`, which gave one placement in six runs.
+
+draw.py draws and routes every cell from its schematic and that placement. There is no code for a particular gate. We don't use lclayout's own routed layout, for these measured reasons:
+- its Metal1 routing differed between runs with one stored placement (two variants in nine runs of a TH23w2), so a rebuilt LEF would differ at random;
+- it broke Gat.d beside the 0.58 um keeper gate of ys_th22_1, because it gives every device the same diffusion length;
+- it puts one contact on each diffusion;
+- its 0.26 um pin pads can't hold a Via1 with the V1.c1 enclosure;
+- on a 1.0 um keeper gate its own LVS failed.
+
+draw.py places the gate columns at the kit's least spacings and draws each device at the schematic's W and L. A device narrower than a contact's Activ gets a dogbone diffusion, and the wider Activ steps back Gat.d from a narrower gate. Every diffusion position gets as many contacts as fit. Nets between the rows are routed on Metal1 alone, each as one horizontal trunk on a channel track with straps from the contacts, and each signal pin holds a Via1 on its own Metal2 track (x = 0.48k um). When a pin can't reach a free track, its gate column moves onto the next one. The pin check (yardsizer/layout/pins.py) runs in every build and fails it when a pin can't hold such a via. A device wider than one finger of the template (1.56 um NMOS, 1.90 um PMOS) is split into equal parallel fingers.
+
+Where lclayout can't place a cell, draw.py finds its own order (an Euler path through each row, with a break where none exists), and the cell table says `placement = "euler"` with the reason.
+
+### Generality run
+
+tech/generality.toml holds gates that are not library cells, drawn by the same path. `make generality` runs `signoff run signoff/generality.toml --only drc,lvs` on them. In the run at the commit that added it:
+
+| cell | placement | result |
+|---|---|---|
+| ys_th33_g (TH33) | lclayout | drc and lvs pass, 3.84 um |
+| ys_th22_kl013 (keeper 0.15/0.13 um) | lclayout | drc and lvs pass, 3.36 um |
+| ys_th22_kl058 (keeper 0.15/0.58 um) | lclayout | drc and lvs pass, 3.36 um |
+| ys_th22_kl100 (keeper 0.15/1.0 um) | Euler | drc and lvs pass, 3.84 um |
+| ys_th23_g (TH23) | lclayout | not drawn |
+| ys_thand0_g (THand0) | lclayout | not drawn |
+
+TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y and ns1 interleave, and one Metal1 layer between the rows can't connect both. Both stay listed in signoff/pending.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | yardsizer/ | reference model (gates.py), schematics (styles.py), layout (layout/), LEF and Verilog writers, the `yardsizer` command |
-| tech/ | template, cell table, lclayout technology file (generated), stored placements |
+| tech/ | template, cell table, generality table, lclayout technology file (generated), stored placements (generated) |
 | cells/, lef/, verilog/ | committed views, generated by `yardsizer build` and compared with rebuilt ones by signoff |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
 | benches/ | ngspice benches that signoff runs |
+| tests/faults/ | patches that plant a deliberate test bug in a copy, for signoff's faults check |
 | doc/ | design review table |
