@@ -12,9 +12,8 @@ finding of both reviews.
 The present work takes the first cells (ys_th22_1, ys_inv_1, ys_tap_1 and
 ys_th23w2_1) through layout and signoff. It covers DR3, DR6, DR13, DR15, DR16
 and DR18, and DR17 for the present cells. Parts of DR9 and DR19 are covered,
-and the rest of each waits for a cell or study that is not built yet. Every
-other finding waits for a later part of the work, which the status column
-names.
+and the status column names what is left of each. Every other finding waits
+for a later part of the work, which the status column names.
 
 Findings
 ========
@@ -243,9 +242,10 @@ After the first cells were built, the plan moved the Metal2 grid onto the
 kit's tracks (x = 0.48k um), made draw.py one general drawing for both styles,
 ran the block through a direct OpenROAD script in place of
 OpenROAD-flow-scripts, and added rules for input errors and failed builds. The
-changed plan was read with lclayout, ngspice and the kit's rule values at hand. The Metal2
-grid, a TH23w2 and a TH22d through the general drawing, and tap placement at
-half the row length were worked through and held. Five cases failed.
+changed plan was read with lclayout, ngspice and the kit's rule values at
+hand. The Metal2 grid, a TH23w2 and a TH22d through the general drawing, and
+tap placement at half the row length were worked through and held. Five cases
+failed.
 
 .. list-table::
    :header-rows: 1
