@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -7,6 +6,8 @@ import time
 from pathlib import Path
 
 import pytest
+
+from yardsizer import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "ys_th22_1"
@@ -24,8 +25,6 @@ FIGURES = [
     for stem in ("z_one_high", "z_both_high", "z_one_low", "z_both_low", "set_delay", "reset_delay")
 ]
 
-FIGURE_LINE = re.compile(r"^(\w+) =(.*)$")
-TROUBLE_LINE = re.compile(r"\berror\b|\baborted\b|too small|singular", re.IGNORECASE)
 SUBCKT_LINE = re.compile(rf"^\.subckt\s+{CELL}\s+(.*)$", re.IGNORECASE)
 ENDS_LINE = re.compile(r"^\.ends\b", re.IGNORECASE)
 
@@ -61,60 +60,18 @@ def sequence_mismatches(figures, supply=SUPPLY):
 
 # NGSPICE RUN
 def read_figures(output, names):
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, text = match.group(1), match.group(2).strip()
-        if name not in names:
-            pytest.fail(f"unexpected figure line from ngspice: {line!r}")
-        if name in figures:
-            pytest.fail(f"figure {name} printed twice")
-        try:
-            figures[name] = float(text)
-        except ValueError:
-            pytest.fail(f"figure {name} has no number: {line!r}")
-    missing = [name for name in names if name not in figures]
-    if missing:
-        pytest.fail(f"ngspice printed no value for {', '.join(missing)}")
-    return figures
+    try:
+        return ngspice.read_figures(output, names)
+    except ngspice.FigureError as error:
+        pytest.fail(f"ngspice figures: {error}")
 
 
 def run_deck(netlist, folder, names=FIGURES):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"{spiceinit} is missing")
-
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    deck = folder / DECK.name
-    deck.write_text(DECK.read_text().replace("{netlist}", str(netlist)))
-
-    # The machine's PDK names another kit, and .spiceinit builds its paths from PDK.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(
-        [ngspice, "-b", deck.name],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=300,
-    )
-    (folder / "ngspice.out").write_text(result.stdout)
-    (folder / "ngspice.err").write_text(result.stderr)
-
-    trouble = [line for line in (result.stdout + result.stderr).splitlines() if TROUBLE_LINE.search(line)]
-    if result.returncode != 0 or trouble:
-        report = "\n".join(trouble) or result.stderr[-2000:]
-        pytest.fail(f"ngspice exited with {result.returncode} in {folder}:\n{report}")
-    return read_figures(result.stdout, names)
+    try:
+        output = ngspice.run(DECK.read_text().replace("{netlist}", str(netlist)), folder, DECK.name, hang=300)
+    except ngspice.RunError as error:
+        pytest.fail(str(error))
+    return read_figures(output, names)
 
 
 # NETLISTS

@@ -5,7 +5,7 @@ import pytest
 from lclayout.data_types import ChannelType
 from lccommon.net_util import load_transistor_netlist
 
-from yardsizer import cells, lef, rules, styles, template
+from yardsizer import cells, lef, rules, styles
 from yardsizer.layout import draw, post
 from yardsizer.layout.geometry import ACTIV, CONT, METAL1, METAL1_PIN, METAL1_TEXT, NWELL, PSD, box, layer
 

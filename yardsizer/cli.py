@@ -71,7 +71,10 @@ def run_lclayout(name, circuit):
 
 
 def placement_key(placement):
-    return placement.get("transistor_locations"), placement.get("transistor_nets")
+    key = placement.get("transistor_locations"), placement.get("transistor_nets")
+    if not all(isinstance(part, dict) and part for part in key):
+        raise BuildError("a placement without transistor_locations or transistor_nets")
+    return key
 
 
 def placed_cells(table):

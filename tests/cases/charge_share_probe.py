@@ -1,12 +1,11 @@
 import argparse
-import os
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
+
+from yardsizer import ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 DECK = ROOT / "benches" / "charge_share_probe.sp"
@@ -37,9 +36,6 @@ FIGURES = [
     "z_final",
 ]
 
-FIGURE_LINE = re.compile(r"^(\w+) =(.*)$")
-TROUBLE_LINE = re.compile(r"\berror\b|\baborted\b|too small|singular", re.IGNORECASE)
-PLACEHOLDER = re.compile(r"\{\w+\}")
 
 
 class ProbeError(Exception):
@@ -74,56 +70,20 @@ def y_side_gates(netlist):
 
 # NGSPICE RUN
 def read_figures(output):
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, text = match.group(1), match.group(2).strip()
-        if name not in FIGURES or name in figures:
-            raise ProbeError(f"unexpected or repeated figure line: {line!r}")
-        try:
-            figures[name] = float(text)
-        except ValueError:
-            raise ProbeError(f"figure {name} has no number: {line!r}") from None
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise ProbeError(f"no value for {', '.join(missing)}")
-    return figures
+    try:
+        return ngspice.read_figures(output, FIGURES)
+    except ngspice.FigureError as error:
+        raise ProbeError(str(error)) from None
 
 
-def run_probe(folder, spiceinit, values):
-    text = DECK.read_text()
-    for key, value in values.items():
-        text = text.replace("{" + key + "}", str(value))
-    left = PLACEHOLDER.findall(text)
-    if left:
-        raise ProbeError(f"deck placeholders left unfilled: {', '.join(sorted(set(left)))}")
-
-    folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / DECK.name).write_text(text)
-
-    # The machine's PDK names another kit, and .spiceinit builds its paths from PDK.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    started = time.perf_counter()
-    result = subprocess.run(
-        ["ngspice", "-b", DECK.name],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-        timeout=600,
-    )
-    elapsed = time.perf_counter() - started
-    (folder / "ngspice.out").write_text(result.stdout)
-    (folder / "ngspice.err").write_text(result.stderr)
-
-    trouble = [line for line in (result.stdout + result.stderr).splitlines() if TROUBLE_LINE.search(line)]
-    if result.returncode != 0 or trouble:
-        report = "\n".join(trouble) or result.stderr[-2000:]
-        raise ProbeError(f"ngspice exited with {result.returncode} in {folder}:\n{report}")
-    return read_figures(result.stdout), elapsed
+def run_probe(folder, values):
+    try:
+        text = ngspice.fill(DECK.read_text(), values)
+        started = time.perf_counter()
+        output = ngspice.run(text, folder, DECK.name)
+    except (ngspice.FigureError, ngspice.RunError) as error:
+        raise ProbeError(str(error)) from None
+    return read_figures(output), time.perf_counter() - started
 
 
 # CASES
@@ -169,11 +129,10 @@ def main():
         sys.exit(f"{netlist} is missing: run signoff extract signoff/yardsizer.toml ys_th22_1 first")
     if shutil.which("ngspice") is None:
         sys.exit("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        sys.exit("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        sys.exit(f"{spiceinit} is missing")
+    try:
+        ngspice.spiceinit()
+    except ngspice.RunError as error:
+        sys.exit(str(error))
 
     try:
         gates = y_side_gates(netlist)
@@ -206,7 +165,7 @@ def main():
                         "rise_a_first": rise_a_first,
                         "fall_b_first": fall_b_first,
                     }
-                    figures, elapsed = run_probe(folder, spiceinit, values)
+                    figures, elapsed = run_probe(folder, values)
                     check_bench(figures, supply, folder)
 
                     label = f"{corner} {supply:.2f} V {temperature} C"
@@ -219,7 +178,7 @@ def main():
                         )
                         if not kept:
                             lost.append(f"{label}, {edge_label}, {case}: Z reached {z_value:.3f} V")
-    except (ProbeError, subprocess.TimeoutExpired) as error:
+    except ProbeError as error:
         sys.exit(f"probe failed: {error}\nrun folders kept in {runs}")
 
     shutil.rmtree(runs)

@@ -1,15 +1,11 @@
 import argparse
-import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-from yardsizer import cells, styles
+from yardsizer import cells, ngspice, styles
 
 DECK = Path(__file__).resolve().parent / "th23w2_contention_probe.sp"
 CELL = "ys_th23w2_1"
@@ -62,10 +58,6 @@ DELAYS = [
 ]
 FIGURES = [name for _, name, _ in FIGHTS] + ["threshold"] + [name for name, _, _ in LEVELS] + [name for name, _ in DELAYS]
 
-FIGURE_LINE = re.compile(r"^(\w+) =(.*)$")
-TROUBLE_LINE = re.compile(r"\berror\b|\baborted\b|too small|singular", re.IGNORECASE)
-PLACEHOLDER = re.compile(r"\{\w+\}")
-
 
 class ProbeError(Exception):
     pass
@@ -109,47 +101,28 @@ def netlists(entry, folder):
 
 # NGSPICE RUN
 def read_figures(output):
-    figures = {}
-    for line in output.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, text = match.group(1), match.group(2).strip()
-        if name not in FIGURES or name in figures:
-            raise ProbeError(f"unexpected or repeated figure line: {line!r}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ProbeError(f"figure {name} has no number: {line!r}") from None
-        if not math.isfinite(value):
-            raise ProbeError(f"figure {name} is not finite: {line!r}")
-        figures[name] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise ProbeError(f"no value for {', '.join(missing)}")
-    return figures
+    try:
+        return ngspice.read_figures(output, FIGURES)
+    except ngspice.FigureError as error:
+        raise ProbeError(str(error)) from None
 
 
 def check_run(returncode, stdout, stderr, folder):
-    trouble = [line for line in (stdout + stderr).splitlines() if TROUBLE_LINE.search(line)]
+    trouble = ngspice.trouble(stdout, stderr)
     if returncode != 0 or trouble:
         report = "\n".join(trouble) or stderr[-2000:]
         raise ProbeError(f"ngspice exited with {returncode} in {folder}:\n{report}")
 
 
 def deck_text(values):
-    text = DECK.read_text()
-    for key, value in values.items():
-        text = text.replace("{" + key + "}", str(value))
-    left = PLACEHOLDER.findall(text)
-    if left:
-        raise ProbeError(f"deck placeholders left unfilled: {', '.join(sorted(set(left)))}")
-    return text
+    try:
+        return ngspice.fill(DECK.read_text(), values)
+    except ngspice.FigureError as error:
+        raise ProbeError(str(error)) from None
 
 
-def run_corner(folder, spiceinit, entry, section, supply, temperature):
+def run_corner(folder, entry, section, supply, temperature):
     folder.mkdir(parents=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
     netlists(entry, folder)
     values = {
         "cell": CELL,
@@ -159,21 +132,11 @@ def run_corner(folder, spiceinit, entry, section, supply, temperature):
         "half": supply / 2,
         "temp": temperature,
     }
-    (folder / DECK.name).write_text(deck_text(values))
-
-    # The machine's PDK names another kit, and .spiceinit builds its paths from PDK.
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(
-        ["ngspice", "-b", DECK.name],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
-    (folder / "ngspice.out").write_text(result.stdout)
-    (folder / "ngspice.err").write_text(result.stderr)
-    check_run(result.returncode, result.stdout, result.stderr, folder)
-    return read_figures(result.stdout)
+    try:
+        output = ngspice.run(deck_text(values), folder, DECK.name)
+    except ngspice.RunError as error:
+        raise ProbeError(str(error)) from None
+    return read_figures(output)
 
 
 # JUDGING
@@ -230,11 +193,10 @@ def probe(entry, corners=CORNERS, runs=None):
         raise ProbeError("; ".join(faults))
     if shutil.which("ngspice") is None:
         raise ProbeError("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        raise ProbeError("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise ProbeError(f"{spiceinit} is missing")
+    try:
+        ngspice.spiceinit()
+    except ngspice.RunError as error:
+        raise ProbeError(str(error)) from None
 
     runs = Path(runs) if runs else Path(tempfile.mkdtemp(prefix="th23w2_contention_"))
     lines = header()
@@ -246,7 +208,7 @@ def probe(entry, corners=CORNERS, runs=None):
         label = f"{corner} {supply:.2f} V {temperature} C"
         started = time.perf_counter()
         try:
-            figures = run_corner(runs / corner, spiceinit, entry, section, supply, temperature)
+            figures = run_corner(runs / corner, entry, section, supply, temperature)
         except ProbeError as error:
             print(f"{label:<16} no figures")
             faults.append(f"{corner}: {error}")

@@ -10,6 +10,7 @@ import klayout.db as db
 from yardsizer import rules as kit_rules
 from yardsizer import styles
 from yardsizer import template as cell_template
+from yardsizer.layout import pins
 from yardsizer.layout.geometry import ACTIV, CONT, DBU, GATPOLY, METAL1, METAL1_TEXT, box, layer, units
 
 GRID = 0.005
@@ -53,10 +54,12 @@ def slots_from_placement(circuit, placement):
     rows = {"n": {}, "p": {}}
     for key, device in names.items():
         try:
-            column, row = (int(value) for value in locations[key])
+            column, row = locations[key]
             left, gate, right = (nets[str(net).upper()] for net in terminals[key])
         except (TypeError, ValueError, KeyError):
             raise DrawError(f"{circuit.name}: placement entry of {key} is garbled") from None
+        if not all(isinstance(value, int) and not isinstance(value, bool) for value in (column, row)):
+            raise DrawError(f"{circuit.name}: {key} is placed at {locations[key]}, not in a whole column and row")
         kind = ROWS[row] if row in (0, 1) else None
         if kind != device.kind or column < 0:
             raise DrawError(f"{circuit.name}: {key} is placed in row {row}, column {column}")
@@ -79,22 +82,32 @@ def read_placement(path, circuit):
     return slots_from_placement(circuit, placement)
 
 
-def chains(devices, limit=4000):
-    """Orders of one row's devices with their orientation, fewest diffusion breaks first."""
+def chains(devices, keep=200, budget=200000):
+    """Orders of one row's devices with their orientation that have the fewest diffusion breaks.
+
+    The search stops after budget steps and keeps the best orders found by then.
+    """
+    best = [len(devices)]
+    steps = [0]
     found = []
 
     def walk(order, used, breaks):
-        if len(found) >= limit:
+        steps[0] += 1
+        if breaks > best[0] or steps[0] > budget:
             return
         if len(order) == len(devices):
-            found.append((breaks, list(order)))
+            if breaks < best[0]:
+                best[0] = breaks
+                found.clear()
+            if len(found) < keep:
+                found.append(list(order))
             return
         previous = order[-1].right if order else None
         for index, device in enumerate(devices):
             if index in used:
                 continue
             for left, right in ((device.source, device.drain), (device.drain, device.source)):
-                if left == right and (left, right) != (device.source, device.drain):
+                if left == right and left != device.source:
                     continue
                 step = 0 if previous is None or previous == left else 1
                 order.append(Slot(device, left, right))
@@ -102,8 +115,7 @@ def chains(devices, limit=4000):
                 order.pop()
 
     walk([], frozenset(), 0)
-    least = min(breaks for breaks, _ in found)
-    return [order for breaks, order in found if breaks == least]
+    return found
 
 
 def euler_placement(circuit):
@@ -327,7 +339,8 @@ class Router:
         self.crossed = []
 
         # TRACKS
-        top = {row: max([terminal.height for terminal in frame.terminals if terminal.row == row] or [0.0]) for row in ROWS}
+        top = {row: max([terminal.height for terminal in frame.terminals if terminal.row == row]
+                        + [slot.device.w for slot in cell.slots[row].values()] or [0.0]) for row in ROWS}
         margin = max(rules["Cnt.e"] + cell.contact / 2, rules["Gat.d"] + cell.pad,
                      rules["M1.c1"] - rules["Cnt.c"] + self.space + cell.trunk / 2)
         low = snap_up(cell.offset + top["n"] + margin)
@@ -496,19 +509,8 @@ class Router:
 
 def unmatched(options):
     """Pins left without a track of their own by a largest matching, in pin order."""
-    owner = {}
-
-    def claim(name, seen):
-        for x in options[name]:
-            if x in seen:
-                continue
-            seen.add(x)
-            if x not in owner or claim(owner[x], seen):
-                owner[x] = name
-                return True
-        return False
-
-    return [name for name in sorted(options) if not claim(name, set())]
+    _, left_over = pins.match(dict(sorted(options.items())))
+    return left_over
 
 
 # DRAWING
