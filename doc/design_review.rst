@@ -271,7 +271,9 @@ failed.
        routes every cell from that placement, and no build uses lclayout's
        routed GDS.
      - ``make placements``, which places every cell again and fails on any
-       difference from the stored placement
+       difference from the stored placement, and a test that builds every
+       library cell twice and compares the GDS layer by layer
+       (tests/test_draw.py)
      - covered for the present cells
    * - DR18
      - lclayout's pins are 0.26 um pads joined by 0.16 um strips. A 0.19 um

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from yardsizer import cells, ngspice, styles, template
+
 CASES = Path(__file__).parent / "cases"
 SUPPLY = 1.08
 THRESHOLD = 0.52
@@ -126,25 +128,32 @@ def test_unfilled_deck_placeholder_fails():
 
 
 # SIZES
+KIT = template.load()
+FINGERS = styles.finger_limits(KIT)
+LEAST_LENGTH = KIT["devices"]["min_length"]
+LEAST_WIDTH = KIT["devices"]["min_width"]
+SIZES = cells.cell(probe.CELL)
+
+
 @pytest.mark.parametrize("device, key, value, caught", [
-    ("keeper_nmos", "l", 0.13, False),
-    ("keeper_nmos", "l", 0.129, True),
-    ("keeper_pmos", "w", 0.15, False),
-    ("keeper_pmos", "w", 0.149, True),
-    ("set_nmos", "w", 1.56, False),
-    ("set_nmos", "w", 1.561, True),
-    ("reset_pmos", "w", 1.90, False),
-    ("reset_pmos", "w", 1.901, True),
+    ("keeper_nmos", "l", LEAST_LENGTH, False),
+    ("keeper_nmos", "l", LEAST_LENGTH - 0.001, True),
+    ("keeper_pmos", "w", LEAST_WIDTH, False),
+    ("keeper_pmos", "w", LEAST_WIDTH - 0.001, True),
+    ("set_nmos", "w", FINGERS["n"], False),
+    ("set_nmos", "w", FINGERS["n"] + 0.001, True),
+    ("reset_pmos", "w", FINGERS["p"], False),
+    ("reset_pmos", "w", FINGERS["p"] + 0.001, True),
     ("output_nmos", "w", "wide", True),
 ])
 def test_size_limits(device, key, value, caught):
-    entry = copy.deepcopy(probe.SIZES)
+    entry = copy.deepcopy(SIZES)
     entry[device][key] = value
     assert bool(probe.size_faults(entry)) == caught
 
 
 def test_missing_size_fails():
-    entry = copy.deepcopy(probe.SIZES)
+    entry = copy.deepcopy(SIZES)
     del entry["keeper_pmos"]
     assert probe.size_faults(entry) == ["keeper_pmos has no usable W and L"]
 
@@ -152,7 +161,44 @@ def test_missing_size_fails():
 # NGSPICE AT FS
 def test_chosen_sizes_win_at_fs(tmp_path):
     fs = [corner for corner in probe.CORNERS if corner[0] == "fs"]
-    results, faults = probe.probe(probe.SIZES, fs, tmp_path / "runs")
+    results, faults = probe.probe(SIZES, fs, tmp_path / "runs")
     assert faults == []
     assert list(results) == ["fs"] and len(results["fs"]) == len(probe.FIGHTS)
 
+
+
+# SECOND OPINION
+# The threshold by a self-biased inverter, the reset fight by a transient that starts Y at 0, and the
+# set delay by our own crossing search on the written waveform, against the probe at fs.
+SECOND = CASES / "th23w2_second_opinion.sp"
+
+
+def crossing(times, values, level, rising):
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            return times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before)
+    raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} V")
+
+
+def test_probe_figures_agree_with_a_second_opinion(tmp_path):
+    corner, section, supply, temperature = next(corner for corner in probe.CORNERS if corner[0] == "fs")
+    figures = probe.run_corner(tmp_path / "probe", SIZES, section, supply, temperature)
+
+    folder = tmp_path / "second"
+    folder.mkdir()
+    probe.netlists(SIZES, folder)
+    values = {"cell": probe.CELL, "inverter": probe.INVERTER, "corner": section, "supply": supply, "temp": temperature}
+    second = ngspice.read_figures(ngspice.run(ngspice.fill(SECOND.read_text(), values), folder, SECOND.name),
+                                  ["self_biased", "y_settled", "y_start"])
+
+    assert second["self_biased"] == pytest.approx(figures["threshold"], abs=0.002)
+    assert second["y_start"] < 0.05
+    assert second["y_settled"] == pytest.approx(figures["y_reset"], abs=0.002)
+    assert probe.margins(figures)["reset"] == pytest.approx((second["y_settled"] - second["self_biased"]) * 1000, abs=4)
+
+    rows = [[float(field) for field in line.split()] for line in (folder / "set_a.txt").read_text().splitlines() if line.strip()]
+    times = [row[0] for row in rows]
+    half = supply / 2
+    delay = crossing(times, [row[3] for row in rows], half, True) - crossing(times, [row[1] for row in rows], half, True)
+    assert delay == pytest.approx(figures["set_delay_a"], abs=1e-12)

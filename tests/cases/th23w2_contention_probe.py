@@ -5,22 +5,12 @@ import tempfile
 import time
 from pathlib import Path
 
-from yardsizer import cells, ngspice, styles
+from yardsizer import cells, ngspice, styles, template
 
 DECK = Path(__file__).resolve().parent / "th23w2_contention_probe.sp"
 CELL = "ys_th23w2_1"
 INVERTER = "ys_th23w2_1_output"
 
-SIZES = {
-    "style": "semi-static",
-    "gate": "TH23w2",
-    "set_nmos": {"w": 0.74, "l": 0.13},
-    "reset_pmos": {"w": 1.12, "l": 0.13},
-    "output_nmos": {"w": 0.74, "l": 0.13},
-    "output_pmos": {"w": 1.12, "l": 0.13},
-    "keeper_nmos": {"w": 0.15, "l": 0.58},   # at 0.30 um the reset stack loses at fs
-    "keeper_pmos": {"w": 0.30, "l": 0.13},
-}
 DEVICES = ["set_nmos", "reset_pmos", "output_nmos", "output_pmos", "keeper_nmos", "keeper_pmos"]
 
 CORNERS = [
@@ -29,11 +19,6 @@ CORNERS = [
     ("tt", "mos_tt", 1.20, 25),
     ("ss", "mos_ss", 1.08, 125),
 ]
-
-# DEVICE LIMITS
-MIN_LENGTH = 0.13
-MIN_WIDTH = 0.15
-MAX_WIDTH = {"nmos": 1.56, "pmos": 1.90}   # one finger in each row of the template
 
 # FIGURES
 FIGHTS = [                                 # Y with Z held, and the sign that makes a win positive
@@ -64,7 +49,12 @@ class ProbeError(Exception):
 
 
 # SIZES
-def size_faults(entry):
+def size_faults(entry, kit=None):
+    """Sizes under the template's least length or width, or wider than one finger of their row."""
+    kit = kit or template.load()
+    least_length = kit["devices"]["min_length"]
+    least_width = kit["devices"]["min_width"]
+    fingers = styles.finger_limits(kit)
     faults = []
     for device in DEVICES:
         try:
@@ -73,11 +63,11 @@ def size_faults(entry):
         except (KeyError, TypeError, ValueError):
             faults.append(f"{device} has no usable W and L")
             continue
-        widest = MAX_WIDTH[device.rpartition("_")[2]]
-        if not length >= MIN_LENGTH:
-            faults.append(f"{device} L = {length} um is below {MIN_LENGTH} um")
-        if not width >= MIN_WIDTH:
-            faults.append(f"{device} W = {width} um is below {MIN_WIDTH} um")
+        widest = fingers[device.rpartition("_")[2][0]]
+        if not length >= least_length:
+            faults.append(f"{device} L = {length} um is below {least_length} um")
+        if not width >= least_width:
+            faults.append(f"{device} W = {width} um is below {least_width} um")
         if not width <= widest:
             faults.append(f"{device} W = {width} um is wider than one finger, {widest} um")
     return faults
@@ -228,14 +218,14 @@ def probe(entry, corners=CORNERS, runs=None):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=f"Keeper contention and switching of {CELL} across corners")
-    parser.add_argument("--cells", type=Path, help=f"take the sizes of {CELL} from this cell table")
+    parser.add_argument("--cells", type=Path, default=cells.CELLS_FILE, help=f"take the sizes of {CELL} from this cell table")
     parser.add_argument("--corner", action="append", choices=[corner for corner, *_ in CORNERS])
     options = parser.parse_args(arguments)
 
     corners = [corner for corner in CORNERS if not options.corner or corner[0] in options.corner]
     started = time.perf_counter()
     try:
-        entry = cells.cell(CELL, options.cells) if options.cells else SIZES
+        entry = cells.cell(CELL, options.cells)
         results, faults = probe(entry, corners)
     except (ProbeError, cells.CellError) as error:
         sys.exit(f"probe failed: {error}")
