@@ -5,8 +5,8 @@ Design review of the plan
 The plan was put to a design review before any cell was designed. The
 reviewers had only the requirements and the plan. They worked concrete cases
 with the kit's rule values and short ngspice runs on its models, and they
-reported only faults for which they could show a failing case. The plan was
-reviewed again after the first cells were built, and it was changed for every
+reported only faults for which they could show a failing case. The plan had a
+second review after the first cells were built, and it was changed for every
 finding of both reviews.
 
 The present work takes the first cells (ys_th22_1, ys_inv_1, ys_tap_1 and
