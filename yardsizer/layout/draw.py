@@ -173,7 +173,7 @@ class Cell:
         self.columns = sorted(set(slots["n"]) | set(slots["p"]))
         if not self.columns:
             raise DrawError(f"{circuit.name}: no devices to draw")
-        self.gates = {net for device in circuit.devices for net in [device.gate]}
+        self.gates = {device.gate for device in circuit.devices}
         self.signals = [port for port in circuit.ports if port not in ("VDD", "VSS")]
         for row in ROWS:
             for slot in slots[row].values():
@@ -181,7 +181,6 @@ class Cell:
                     if net == SUPPLY["p" if row == "n" else "n"] or (net in SUPPLY.values() and net == slot.device.gate):
                         raise DrawError(f"{circuit.name}: {slot.device.name} joins {net} in the {row} row, which this drawing does not route")
 
-    # widths and lengths by column
     def length(self, column):
         return max(slot.device.l for row in ROWS if (slot := self.slots[row].get(column)))
 
