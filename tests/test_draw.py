@@ -182,7 +182,7 @@ def test_channel_clears_a_wide_device_between_uncontacted_junctions(kit_template
 
 # ROUTER
 def bare_router(nets, kit_template, kit_rules, width=None):
-    """A Router over a one-column cell with its nets replaced by hand-made ones."""
+    """A Router over a one-column cell whose nets the test sets."""
     slots = {"n": row((nmos("XN1", "Y", "A", "VSS"), "VSS", "Y")), "p": row((pmos("XP1", "Y", "A", "VDD"), "VDD", "Y"))}
     cell = make_cell(slots, ["A", "Y", "VDD", "VSS"], kit_template, kit_rules)
     frame = cell.frame(relaxed=True)

@@ -133,9 +133,9 @@ def build_cell(name, entry, out, kit_template, kit_rules):
 
     raw = out / "draw" / f"{name}.gds"
     if circuit.devices:
-        drawing = draw.draw_circuit(circuit, slots_of(name, entry, circuit), raw, kit_template, kit_rules)
+        draw.draw_circuit(circuit, slots_of(name, entry, circuit), raw, kit_template, kit_rules)
     else:
-        drawing = draw.draw_empty(circuit, entry.get("sites", 1), raw, kit_template)
+        draw.draw_empty(circuit, entry.get("sites", 1), raw, kit_template)
     final = out / "gds" / f"{name}.gds"
     width = post.finish(raw, final, name, circuit.ports, kit_template, kit_rules)
     sites = pins.check_file(final, name, circuit.ports, kit_template, kit_rules)

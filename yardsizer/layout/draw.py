@@ -18,6 +18,7 @@ ROWS = ("n", "p")
 SUPPLY = {"n": "VSS", "p": "VDD"}
 PIN_REACH = 2               # Metal2 tracks tried on each side of a pin's own terminals
 PASSES = 12                 # pin pushes before the drawing gives up
+CHOICES = 2000              # sets of pin tracks tried in one frame
 
 
 class DrawError(RuntimeError):
@@ -30,6 +31,10 @@ def snap_up(value):
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
+
+
+def snap_down(value):
+    return round(math.floor(round(value / GRID, 6)) * GRID, 3)
 
 
 # PLACEMENT
@@ -275,13 +280,13 @@ class Cell:
                 if terminal.contacted:
                     low = x[terminal.left] + self.side(terminal.row, terminal.left, terminal.height, terminal.net)
                     high = x[terminal.right] - self.side(terminal.row, terminal.right, terminal.height, terminal.net)
-                    terminal.x = snap((low + high) / 2)
+                    terminal.x = min(max(snap((low + high) / 2), snap_up(low)), snap_down(high))
                 else:
                     terminal.x = snap((x[terminal.left] + x[terminal.right]) / 2)
             elif terminal.left is not None:
                 terminal.x = snap_up(x[terminal.left] + self.side(terminal.row, terminal.left, terminal.height, terminal.net))
             else:
-                terminal.x = snap(x[terminal.right] - self.side(terminal.row, terminal.right, terminal.height, terminal.net))
+                terminal.x = snap_down(x[terminal.right] - self.side(terminal.row, terminal.right, terminal.height, terminal.net))
             if terminal.contacted:
                 right_edge = max(right_edge, terminal.x + self.activ_end + edge_activ, terminal.x + self.strap + edge_metal)
         for column in self.columns:
@@ -487,7 +492,8 @@ class Router:
         ordered = sorted(pins, key=lambda net: net.name)
         matched = False
         tried = None
-        for choice in itertools.product(*(options[net.name] for net in ordered)):
+        choices = itertools.product(*(options[net.name] for net in ordered))
+        for choice in itertools.islice(choices, CHOICES):
             if len({x for x, _ in choice}) < len(choice):
                 continue
             matched = True
@@ -606,12 +612,13 @@ def draw_poly(canvas, cell, frame, route):
         gates = {row: device.gate for row, device in present.items()}
         if len(present) == 2 and gates["n"] == gates["p"]:
             canvas.rect(GATPOLY, x - line, ends["n", column], x + line, ends["p", column])
-        for row, net in gates.items():
-            y = route.tracks[route.track[net]]
-            if row == "n":
-                canvas.rect(GATPOLY, x - line, ends["n", column], x + line, y)
-            else:
-                canvas.rect(GATPOLY, x - line, y, x + line, ends["p", column])
+        else:
+            for row, net in gates.items():
+                y = route.tracks[route.track[net]]
+                if row == "n":
+                    canvas.rect(GATPOLY, x - line, ends["n", column], x + line, y)
+                else:
+                    canvas.rect(GATPOLY, x - line, y, x + line, ends["p", column])
         for net in set(gates.values()):
             y = route.tracks[route.track[net]]
             canvas.rect(GATPOLY, x - cell.pad, y - cell.pad, x + cell.pad, y + cell.pad)
@@ -695,7 +702,8 @@ def plan(circuit, slots, template, rules):
         why = "; ".join(f"{a} and {b} cross" for a, b in sorted(crossed))
         raise DrawError(f"{circuit.name}: no Metal1 routing found between the rows for this placement"
                         + (f" ({why}: one layer can't connect both)" if why else ""))
-    _, _, _, frame, route = min(found, key=lambda item: item[:3])
+    _, relaxed, _, frame, route = min(found, key=lambda item: item[:3])
+    cell.relaxed = relaxed
     return cell, frame, route
 
 

@@ -44,7 +44,7 @@ ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at 
 
 ## Layout
 
-lclayout places every cell with devices. Its placement, the order and orientation of the devices in each row, is stored in tech/placement/NAME.json and used by every build, so a build runs no lclayout. lclayout 0.0.18 picks between Euler tours of equal cost by set order, and on Python 3.11 that order follows the address of None, so two placements of the TH23 alternated from run to run. It therefore runs with `PYTHONHASHSEED=0` under `setarch --addr-no-randomize`, which gave one placement in six runs.
+lclayout places every cell with devices. Its placement, the order and orientation of the devices in each row, is stored in tech/placement/NAME.json and used by every build, so a build runs no lclayout. lclayout 0.0.18 picks between Euler tours of equal cost by set order, and on Python 3.11 that order follows the address of None, so two placements of the TH23 alternated from run to run. It therefore runs with `PYTHONHASHSEED=0` under `setarch --addr-no-randomize`. Six runs of `yardsizer place --table tech/generality.toml ys_th23_g` in that setting gave one placement, and `make placements` in CI places every cell again.
 
 draw.py draws and routes every cell from its schematic and that placement. There is no code for a particular gate. We don't use lclayout's own routed layout, for these measured reasons:
 - its Metal1 routing differed between runs with one stored placement (two variants in nine runs of a TH23w2), so a rebuilt LEF would differ at random;
