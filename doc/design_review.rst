@@ -10,9 +10,9 @@ second review after the first cells were built, and it was changed for every
 finding of both reviews.
 
 The present work takes the first cells (ys_th22_1, ys_inv_1, ys_tap_1 and
-ys_th23w2_1) through layout and signoff. It covers DR3, DR6, DR13, DR15, DR16
-and DR18, and DR17 for the present cells. Parts of DR9 and DR19 are covered,
-and the status column names what is left of each. Every other finding waits
+ys_th23w2_1) through layout and signoff. It covers DR3, DR6, DR13, DR15, DR16,
+DR18 and DR20, and DR17 for the present cells. Parts of DR9 and DR19 are
+covered, and the status column names what is left of each. Every other finding waits
 for a later part of the work, which the status column names.
 
 Findings
@@ -297,19 +297,22 @@ failed.
      - styles.py splits a device wider than one finger (1.56 um NMOS, 1.90 um
        PMOS) into equal fingers, written as parallel devices. A size that
        cannot fit even when split is an input error.
-     - tests/test_styles.py on a 2.24 um output PMOS, then drc and lvs of
+     - tests/test_styles.py on a 2.24 um output PMOS, tests/test_cells.py on
+       a row that can't hold a finger of the least width, then drc and lvs of
        ys_th22_2
-     - finger split covered, the size error and the drc and lvs of
-       ys_th22_2 wait
+     - finger split and size error covered, the drc and lvs of ys_th22_2
+       wait
    * - DR20
      - The rule that a failed build leaves the last good views lets a local
        signoff, or a fault copy whose patched build fails, pass drc, lvs and
        rebuilt on views that the present source cannot build.
      - low
-     - A failed build removes the views of that cell from build/.
-     - A test that plants a bad size in a copy with a good build and finds
-       build/gds/NAME.gds gone
-     - waits for the repair of staged builds
+     - A cell's views are written to a staging folder and moved into build/
+       together. A failed build removes every view of that cell from build/.
+     - tests/test_bad_inputs.py plants each bad input in a copy with a good
+       build and finds the cell's views gone and every other view unchanged.
+       tests/mutants/cli_failed_build_keeps_views.patch must fail it.
+     - covered
    * - DR21
      - With a 1 ps step, the upset search takes about 17 min on 2 cores
        (5,400 transients of 0.37 s each on the extracted TH22), and the CI

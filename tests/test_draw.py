@@ -10,6 +10,7 @@ import pytest
 
 from yardsizer import cells, cli, rules, styles, template
 from yardsizer.layout import draw, post
+from yardsizer.layout.geometry import ACTIV, GATPOLY, layer, units
 
 ROOT = Path(__file__).resolve().parent.parent
 PLACEMENTS = ROOT / "tech" / "placement"
@@ -121,6 +122,51 @@ def test_uncontacted_junction_gap(widths, kit_template, kit_rules):
         gap = max(kit_rules["Gat.b"], kit_rules["Act.c"] + kit_rules["Gat.d"])
     lengths = (slots["n"][0].device.l + slots["n"][1].device.l) / 2
     assert bounds == [(0, 1, pytest.approx(lengths + gap))]
+
+
+def boxes(canvas, pair):
+    return [shape.box for shape in canvas.cell.shapes(layer(canvas.layout, pair)).each()]
+
+
+@pytest.mark.parametrize("widths", [(0.74, 0.30), (0.30, 0.74)])
+def test_wider_activ_steps_back_from_the_narrower_gate(widths, kit_template, kit_rules):
+    first, second = widths
+    slots = {"n": row((nmos("XN1", "n1", "A", "VSS", w=first), "VSS", "n1"),
+                      (nmos("XN2", "Y", "B", "n1", w=second), "n1", "Y")),
+             "p": {}}
+    cell = make_cell(slots, ["A", "B", "Y", "VDD", "VSS"], kit_template, kit_rules)
+    frame = cell.frame()
+    canvas = draw.Canvas("ys_test")
+    draw.draw_activ(canvas, cell, frame)
+    x = frame.columns
+    offset = kit_template["devices"]["offset"]
+    half = 0.13 / 2
+
+    def piece(column):
+        width = widths[column]
+        found = [item for item in boxes(canvas, ACTIV) if (item.bottom, item.top) == (units(offset), units(offset + width))
+                 and item.left < units(x[column]) < item.right]
+        assert len(found) == 1
+        return found[0]
+
+    step = kit_rules["Gat.d"] if first > second else 0.0
+    assert piece(0).right == units(x[1] - half - step)
+    step = kit_rules["Gat.d"] if second > first else 0.0
+    assert piece(1).left == units(x[0] + half + step)
+
+
+@pytest.mark.parametrize("n_length, p_length", [(0.13, 0.30), (0.30, 0.13)])
+def test_poly_between_the_rows_takes_the_shorter_gate(n_length, p_length, kit_template, kit_rules):
+    slots = {"n": row((nmos("XN1", "Y", "A", "VSS", l=n_length), "VSS", "Y")),
+             "p": row((pmos("XP1", "Y", "A", "VDD", l=p_length), "VDD", "Y"))}
+    cell, frame, route = draw.plan(schematic(slots, ["A", "Y", "VDD", "VSS"]), slots, kit_template, kit_rules)
+    canvas = draw.Canvas("ys_test")
+    draw.draw_poly(canvas, cell, frame, route)
+    offset = kit_template["devices"]["offset"]
+    low = offset + 0.74 + kit_rules["Gat.c"]
+    high = kit_template["site"]["height"] - offset - 1.12 - kit_rules["Gat.c"]
+    links = [item for item in boxes(canvas, GATPOLY) if (item.bottom, item.top) == (units(low), units(high))]
+    assert [item.width() for item in links] == [units(min(n_length, p_length))]
 
 
 @pytest.mark.parametrize("count", [2, 3])
@@ -250,6 +296,19 @@ def test_pin_gets_no_track_across_a_through_net(kit_template, kit_rules):
     blocker.stubs["p"].append(only)
     assert router.pin_options(pin) == []
     assert router.route() == (None, ["A"])
+
+
+@pytest.mark.parametrize("first, second", [(0.70, 2.00), (2.00, 0.70)])
+def test_pin_tracks_nearest_its_own_terminals_first(first, second, kit_template, kit_rules):
+    pin = stub_net("A", "n", first)
+    pin.stubs["p"].append(second)
+    pin.pin = True
+    router = bare_router([pin], kit_template, kit_rules, width=3.36)
+    found = [x for x, _ in router.pin_options(pin)]
+    nearest = [min(abs(x - own) for own in (first, second)) for x in found]
+    assert found[0] == pytest.approx(1.92)
+    assert nearest == sorted(nearest)
+    assert len(found) > 3
 
 
 @pytest.mark.parametrize("n_gate, p_gate", [("A", "B"), ("B", "A")])

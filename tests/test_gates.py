@@ -246,6 +246,8 @@ def test_garbled_name_refused(name, message):
     (2, [1, 0, 1], "weight of B is 0"),
     (2, [1, -1], "weight of B is -1"),
     (1.5, [1, 1], "threshold is 1.5"),
+    (2, [1, 1.5], "weight of B is 1.5"),
+    (2, [2.0, 1], "weight of A is 2.0"),
 ])
 def test_garbled_weights_refused(threshold, weights, message):
     with pytest.raises(GateError, match=message):

@@ -1,34 +1,138 @@
+import math
+import re
 from pathlib import Path
 
-from yardsizer import tomlfile
+from yardsizer import gates, tomlfile
+from yardsizer import template as cell_template
+from yardsizer.errors import InputError, shown
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS_FILE = ROOT / "tech" / "cells.toml"
 STYLES = ("semi-static", "differential", "static", "no logic")
 PLACEMENTS = ("lclayout", "euler")
+NAME = re.compile(r"ys_[a-z0-9_]+")
+GRID = 0.005
+
+# KEYS OF EACH STYLE
+SIZES = {
+    "semi-static": ("set_nmos", "reset_pmos", "output_nmos", "output_pmos", "keeper_nmos", "keeper_pmos"),
+    "static": ("output_nmos", "output_pmos"),
+    "no logic": (),
+}
+REQUIRED = {
+    "semi-static": ("style", "gate", "placement", "reason"),
+    "static": ("style", "function", "placement", "reason"),
+    "no logic": ("style", "function"),
+}
+OPTIONAL = {"no logic": ("sites",)}
+FUNCTIONS = {"static": ("inverter",), "no logic": ("tap",)}
 
 
-class CellError(ValueError):
+class CellError(InputError):
     pass
 
 
-def load(path=CELLS_FILE):
+def read(path=CELLS_FILE):
+    """The cell table as written, with nothing checked but its syntax."""
     table = tomlfile.read(path, CellError, "cell table")
     for name, entry in table.items():
-        if not name.startswith("ys_"):
-            raise CellError(f"{name}: cell names start with ys_")
-        if entry.get("style") not in STYLES:
-            raise CellError(f"{name}: unknown style {entry.get('style')!r}")
-        if entry.get("style") != "no logic":
-            if entry.get("placement") not in PLACEMENTS:
-                raise CellError(f"{name}: unknown placement {entry.get('placement')!r}")
-            if not entry.get("reason"):
-                raise CellError(f"{name}: the placement needs a written reason")
+        if not isinstance(entry, dict):
+            raise CellError(f"{shown(path)}: {name}: must be a table of keys, as [{name}]")
     return table
 
 
-def cell(name, path=CELLS_FILE):
-    table = load(path)
+def row_limits(template):
+    devices = template["devices"]
+    top = template["site"]["height"] - devices["offset"]
+    return {"n": round(devices["nmos_top"] - devices["offset"], 3), "p": round(top - devices["pmos_bottom"], 3)}
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def size_problem(key, size, template):
+    if not isinstance(size, dict) or set(size) != {"w", "l"}:
+        return "must be { w = ..., l = ... } in um"
+    for part in ("w", "l"):
+        if not isinstance(size[part], (int, float)) or isinstance(size[part], bool):
+            return f"{part} = {size[part]!r} is not a number"
+        if size[part] <= 0:
+            return f"{part} = {size[part]} um, must be positive"
+        if not on_grid(size[part]):
+            return f"{part} = {size[part]} um is off the {GRID} um grid"
+    least_length = template["devices"]["min_length"]
+    least_width = template["devices"]["min_width"]
+    if size["l"] < least_length - 1e-9:
+        return f"l = {size['l']} um, under the template's min_length of {least_length} um"
+    if size["w"] < least_width - 1e-9:
+        return f"w = {size['w']} um, under the template's min_width of {least_width} um"
+    limit = row_limits(template)["n" if key.endswith("_nmos") else "p"]
+    fingers = math.ceil(round(size["w"] / limit, 6))
+    finger = round(size["w"] / fingers / GRID) * GRID
+    if finger < least_width - 1e-9 or finger > limit + 1e-9:
+        return f"w = {size['w']} um does not split into fingers of {least_width} to {limit} um"
+    return None
+
+
+def entry_problem(name, entry, template):
+    """The first thing wrong with one entry, as 'key: why', or None."""
+    if not NAME.fullmatch(name):
+        return "cell names are ys_ then lower-case letters, digits and underscores"
+    style = entry.get("style")
+    if style not in SIZES:
+        built = ", ".join(SIZES)
+        return f"style: {style!r} is not one of {built}" if style != "differential" else "style: differential is not built yet"
+    allowed = (*REQUIRED[style], *OPTIONAL.get(style, ()), *SIZES[style])
+    for key in entry:
+        if key not in allowed:
+            return f"{key}: not a key of a {style} cell (it takes {', '.join(allowed)})"
+    for key in (*REQUIRED[style], *SIZES[style]):
+        if key not in entry:
+            return f"{key}: missing"
+    if "gate" in entry:
+        if not isinstance(entry["gate"], str):
+            return f"gate: {entry['gate']!r} is not a gate name"
+        try:
+            gates.gate(entry["gate"])
+        except gates.GateError as error:
+            return f"gate: {error}"
+    if "function" in entry and entry["function"] not in FUNCTIONS[style]:
+        return f"function: {entry['function']!r} is not one of {', '.join(FUNCTIONS[style])}"
+    if "placement" in entry:
+        if entry["placement"] not in PLACEMENTS:
+            return f"placement: {entry['placement']!r} is not one of {', '.join(PLACEMENTS)}"
+        if not isinstance(entry["reason"], str) or not entry["reason"].strip():
+            return "reason: the placement needs a written reason"
+    if "sites" in entry:
+        sites = entry["sites"]
+        if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+            return f"sites: {sites!r} is not a whole number of at least 1"
+    for key in SIZES[style]:
+        problem = size_problem(key, entry[key], template)
+        if problem:
+            return f"{key}: {problem}"
+    return None
+
+
+def problem(name, entry, path, template):
+    found = entry_problem(name, entry, template)
+    return f"{shown(path)}: {name}: {found}" if found else None
+
+
+def load(path=CELLS_FILE, template=None):
+    """The cell table, refused at the first entry that is wrong."""
+    table = read(path)
+    template = template or cell_template.load()
+    for name, entry in table.items():
+        found = problem(name, entry, path, template)
+        if found:
+            raise CellError(found)
+    return table
+
+
+def cell(name, path=CELLS_FILE, template=None):
+    table = load(path, template)
     if name not in table:
-        raise CellError(f"no cell {name} in {path}")
+        raise CellError(f"{shown(path)}: no cell {name}")
     return table[name]

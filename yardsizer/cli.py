@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from yardsizer import cells, coverage, lef, rules, styles, template, verilog
+from yardsizer.errors import InputError, shown
 from yardsizer.layout import draw, lctech, pins, post
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,7 +34,7 @@ SHARED_VIEWS = [
 ]
 
 
-class BuildError(RuntimeError):
+class BuildError(InputError):
     pass
 
 
@@ -118,6 +119,25 @@ def check_placements(names, table, workers):
 
 
 # BUILD
+VIEW_FILES = (("cells", "spice"), ("draw", "gds"), ("gds", "gds"), ("lef", "lef"), ("verilog", "v"))
+STAGE = ".stage"
+
+
+def view_paths(name, out):
+    return [out / folder / f"{name}.{suffix}" for folder, suffix in VIEW_FILES]
+
+
+def remove_views(names, out):
+    for name in names:
+        for path in view_paths(name, out):
+            path.unlink(missing_ok=True)
+
+
+def built_names(out):
+    """Cells with a view in out; the site's LEF is shared, so LEF files are not read for names."""
+    return sorted({path.stem for folder, suffix in VIEW_FILES if folder != "lef" for path in (out / folder).glob(f"*.{suffix}")})
+
+
 def slots_of(name, entry, circuit):
     how = entry.get("placement")
     if how == "lclayout":
@@ -127,7 +147,7 @@ def slots_of(name, entry, circuit):
     raise BuildError(f"{name}: unknown placement {how!r}")
 
 
-def build_cell(name, entry, out, kit_template, kit_rules):
+def draw_views(name, entry, out, kit_template, kit_rules):
     circuit = styles.schematic(name, entry, kit_template)
     write(out / "cells" / f"{name}.spice", styles.spice(circuit))
 
@@ -151,50 +171,114 @@ def build_cell(name, entry, out, kit_template, kit_rules):
     return width, sites
 
 
-def remove_layout(name, out):
-    # The schematic stays, because it comes from the cell table alone and other cells' LVS reads it.
-    for folder, suffix in (("draw", "gds"), ("gds", "gds"), ("lef", "lef"), ("verilog", "v")):
-        (out / folder / f"{name}.{suffix}").unlink(missing_ok=True)
+def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False):
+    """Every view of one cell, written to a staging folder and moved into out once all are there.
+
+    A cell that fails loses every view in out. With keep_schematic, the schematic that this build
+    wrote from the table stays, because signoff's LVS of every other cell reads the whole library's.
+    """
+    stage = out / STAGE / name
+    shutil.rmtree(stage, ignore_errors=True)
+    try:
+        width, sites = draw_views(name, entry, stage, kit_template, kit_rules)
+        staged = view_paths(name, stage)
+        missing = [str(path.relative_to(stage)) for path in staged if not path.is_file()]
+        if missing:
+            raise BuildError(f"{name}: the build wrote no {', '.join(missing)}")
+        for source, target in zip(staged, view_paths(name, out)):
+            target.parent.mkdir(parents=True, exist_ok=True)
+            os.replace(source, target)
+    except InputError:
+        remove_views([name], out)
+        schematic = stage / "cells" / f"{name}.spice"
+        if keep_schematic and schematic.is_file():
+            (out / "cells").mkdir(parents=True, exist_ok=True)
+            os.replace(schematic, out / "cells" / schematic.name)
+        raise
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
+    return width, sites
+
+
+def located(error, name, table_path):
+    message = str(error)
+    message = message[len(name) + 2:] if message.startswith(f"{name}: ") else message
+    return f"{shown(table_path)}: {name}: {message}"
+
+
+def entry_problems(names, table, table_path, kit_template):
+    library = Path(table_path).resolve() == cells.CELLS_FILE.resolve()
+    rows = coverage.missing_rows({name: table[name] for name in names}, coverage.spec_figures()) if library else []
+    problems = {}
+    for name in names:
+        found = cells.problem(name, table[name], table_path, kit_template)
+        unbound = [kind for cell, kind in rows if cell == name]
+        if not found and unbound:
+            found = (f"{shown(table_path)}: {name}: a state-holding cell needs binding {', '.join(unbound)} rows "
+                     f"in {shown(coverage.CONFIG)}")
+        if found:
+            problems[name] = found
+    return problems
 
 
 def build(names=None, table_path=cells.CELLS_FILE, out=BUILD, keep_going=False):
-    table = cells.load(table_path)
-    names = names or list(table)
-    if Path(table_path).resolve() == cells.CELLS_FILE.resolve():
-        missing = coverage.missing_rows(table, coverage.spec_figures())
-        if missing:
-            rows = ", ".join(f"{kind} of {name}" for name, kind in missing)
-            raise BuildError(f"state-holding cells without a binding sign-off row: {rows}")
-    kit_template = template.load()
-    kit_rules = rules.load()
+    """Build the named cells, or every cell of the table. A cell that fails keeps no view in out."""
+    asked = list(names or [])
+    out = Path(out)
+    try:
+        table = cells.read(table_path)
+    except cells.CellError:
+        remove_views(asked or built_names(out), out)
+        raise
+    unknown = [name for name in asked if name not in table]
+    if unknown:
+        raise BuildError(f"{shown(table_path)}: no cell {', '.join(unknown)}")
+    names = asked or list(table)
+    if not asked:
+        remove_views([name for name in built_names(out) if name not in table], out)
+
+    try:
+        kit_rules = rules.load()
+        kit_template = template.load_checked(rules=kit_rules)
+        problems = entry_problems(names, table, table_path, kit_template)
+    except InputError:
+        remove_views(names, out)
+        raise
+    remove_views(problems, out)
+    if problems and not keep_going:
+        raise cells.CellError("\n".join(problems.values()))
+    for name, problem in problems.items():
+        print(f"{name}: NOT BUILT: {problem}", flush=True)
+
     write(BUILD / "tech" / "lclayout_tech.py", lctech.render(kit_template, kit_rules))
     write(out / "lef" / "ys_site.lef", lef.site_lef(kit_template))
     for name in names:
-        if name not in table:
-            raise BuildError(f"no cell {name} in {table_path}")
+        if name in problems:
+            continue
         start = time.monotonic()
         try:
-            width, sites = build_cell(name, table[name], out, kit_template, kit_rules)
-        except (draw.DrawError, post.PostError, pins.PinError, lef.LefError, styles.StyleError) as error:
+            width, sites = build_cell(name, table[name], out, kit_template, kit_rules, keep_schematic=keep_going)
+        except InputError as error:
             if not keep_going:
-                raise
-            remove_layout(name, out)
-            print(f"{name}: NOT BUILT: {error}", flush=True)
+                raise BuildError(located(error, name, table_path)) from None
+            print(f"{name}: NOT BUILT: {located(error, name, table_path)}", flush=True)
             continue
         where = ", ".join(f"{net} at x = {x:.2f}" for net, (x, _) in sorted(sites.items()))
         print(f"{name}: {width:.2f} um wide, {time.monotonic() - start:.1f} s{'; pins ' + where if where else ''}", flush=True)
 
 
 def views():
-    """Copy the built views over the committed ones."""
-    names = list(cells.load())
+    """Copy the built views over the committed ones, all of them or none."""
+    names = list(cells.read())
     pairs = [(committed.format(cell=name), built.format(cell=name)) for name in names for committed, built in VIEWS]
-    for committed, built in pairs + SHARED_VIEWS:
-        source = ROOT / built
-        if not source.is_file():
-            raise BuildError(f"{built} is missing: run 'yardsizer build' first")
+    pairs += SHARED_VIEWS
+    missing = [built for _, built in pairs if not (ROOT / built).is_file()]
+    if missing:
+        raise BuildError(f"{missing[0]} is missing ({len(missing)} built views in all), so nothing was copied: "
+                         "run 'yardsizer build' first")
+    for committed, built in pairs:
         (ROOT / committed).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(source, ROOT / committed)
+        shutil.copyfile(ROOT / built, ROOT / committed)
         print(f"{built} -> {committed}")
 
 
@@ -204,8 +288,10 @@ def main(argv=None):
     build_parser = commands.add_parser("build", help="schematics, layout, LEF and Verilog of every cell")
     build_parser.add_argument("cells", nargs="*")
     build_parser.add_argument("--table", default=str(cells.CELLS_FILE), help="cell table (default tech/cells.toml)")
-    build_parser.add_argument("--out", default=str(BUILD), help="folder for the views (default build)")
-    build_parser.add_argument("--keep-going", action="store_true", help="leave out a cell that can't be built and go on")
+    build_parser.add_argument("--out", default=str(BUILD),
+                              help="folder for the views (default build); a build of the whole table leaves only its cells there")
+    build_parser.add_argument("--keep-going", action="store_true",
+                              help="leave out a cell that can't be drawn, keeping its schematic, and go on")
     place_parser = commands.add_parser("place", help="let lclayout place cells afresh and store the placements")
     place_parser.add_argument("cells", nargs="*")
     place_parser.add_argument("--table", default=str(cells.CELLS_FILE))
@@ -217,20 +303,20 @@ def main(argv=None):
         if args.command == "build":
             build(args.cells, args.table, Path(args.out), args.keep_going)
         elif args.command == "place":
+            table = cells.read(args.table)
+            unknown = [name for name in args.cells if name not in table]
+            if unknown:
+                raise BuildError(f"{shown(args.table)}: no cell {', '.join(unknown)}")
             table = cells.load(args.table)
             names = args.cells or placed_cells(table)
-            unknown = [name for name in names if name not in table]
-            if unknown:
-                raise BuildError(f"no cell {', '.join(unknown)} in {args.table}")
             if args.check:
                 check_placements(names, table, args.workers)
             else:
                 place(names, table)
         else:
             views()
-    except (BuildError, post.PostError, draw.DrawError, lef.LefError, cells.CellError, styles.StyleError,
-            coverage.CoverageError, pins.PinError) as error:
-        sys.exit(f"yardsizer: {error}")
+    except InputError as error:
+        sys.exit("\n".join(f"yardsizer: {line}" for line in str(error).splitlines()))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from yardsizer import tomlfile
+from yardsizer.errors import InputError
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "yardsizer.toml"
@@ -12,7 +13,7 @@ NEEDED = {
 }
 
 
-class CoverageError(ValueError):
+class CoverageError(InputError):
     pass
 
 

@@ -3,6 +3,8 @@ from dataclasses import dataclass
 from functools import cache
 from itertools import combinations, product
 
+from yardsizer.errors import InputError
+
 MAX_INPUTS = 4
 INPUT_NAMES = ("A", "B", "C", "D")
 EDGES = ("rise", "fall")
@@ -26,7 +28,7 @@ PRODUCT_GATES = {
 NAME_PATTERN = re.compile(r"TH(\d)(\d)(?:w(\d+))?", re.IGNORECASE)
 
 
-class GateError(ValueError):
+class GateError(InputError):
     pass
 
 

@@ -5,12 +5,13 @@ import klayout.db as db
 
 from yardsizer import styles
 from yardsizer import template as cell_template
+from yardsizer.errors import InputError
 from yardsizer.layout.geometry import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PR_BOUNDARY, layer
 
 LAYER_NAMES = {METAL1: "Metal1", METAL2: "Metal2"}
 
 
-class LefError(RuntimeError):
+class LefError(InputError):
     pass
 
 

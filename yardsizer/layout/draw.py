@@ -10,8 +10,9 @@ import klayout.db as db
 from yardsizer import rules as kit_rules
 from yardsizer import styles
 from yardsizer import template as cell_template
+from yardsizer.errors import InputError, shown
 from yardsizer.layout import pins
-from yardsizer.layout.geometry import ACTIV, CONT, DBU, GATPOLY, METAL1, METAL1_TEXT, box, layer, units
+from yardsizer.layout.geometry import ACTIV, CONT, DBU, GATPOLY, METAL1, METAL1_TEXT, box, layer, units, write_gds
 
 GRID = 0.005
 ROWS = ("n", "p")
@@ -21,7 +22,7 @@ PASSES = 12                 # pin pushes before the drawing gives up
 CHOICES = 2000              # sets of pin tracks tried in one frame
 
 
-class DrawError(RuntimeError):
+class DrawError(InputError):
     pass
 
 
@@ -79,12 +80,16 @@ def slots_from_placement(circuit, placement):
 def read_placement(path, circuit):
     path = Path(path)
     if not path.is_file():
-        raise DrawError(f"{circuit.name}: no stored placement at {path}")
+        raise DrawError(f"{shown(path)}: no stored placement there; place the cell (make place CELL={circuit.name})")
     try:
         placement = json.loads(path.read_text())
     except json.JSONDecodeError as error:
-        raise DrawError(f"{path}: {error}") from None
-    return slots_from_placement(circuit, placement)
+        raise DrawError(f"{shown(path)}: {error}") from None
+    try:
+        return slots_from_placement(circuit, placement)
+    except DrawError as error:
+        detail = str(error).removeprefix(f"{circuit.name}: ")
+        raise DrawError(f"{shown(path)}: {detail}; place the cell again (make place CELL={circuit.name})") from None
 
 
 def chains(devices, keep=200, budget=200000):
@@ -719,7 +724,7 @@ def draw_circuit(circuit, slots, target, template=None, rules=None):
     for net, (x, y) in sorted(route.pins.items()):
         canvas.text(net, x, y)
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(target))
+    write_gds(canvas.layout, target)
     tracks = {name: route.tracks[index] for name, index in route.track.items()}
     return Drawing(frame.width, dict(route.pins), tracks)
 
@@ -730,7 +735,7 @@ def draw_empty(circuit, sites, target, template=None):
     width = round(int(sites) * template["site"]["width"], 3)
     rails(canvas, width, template)
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    canvas.layout.write(str(target))
+    write_gds(canvas.layout, target)
     return Drawing(width, {}, {})
 
 

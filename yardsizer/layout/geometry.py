@@ -31,3 +31,10 @@ def layer(layout, pair):
 
 def region(cell, layout, pair):
     return db.Region(cell.begin_shapes_rec(layer(layout, pair)))
+
+
+def write_gds(layout, target):
+    # without timestamps, so that two builds of one source give the same bytes
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(target), options)

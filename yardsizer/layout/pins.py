@@ -4,12 +4,13 @@ import klayout.db as db
 
 from yardsizer import rules as kit_rules
 from yardsizer import template as cell_template
+from yardsizer.errors import InputError
 from yardsizer.layout.geometry import METAL1, METAL1_PIN, METAL1_TEXT, PR_BOUNDARY, layer, region
 
 SUPPLIES = ("VDD", "VSS")
 
 
-class PinError(RuntimeError):
+class PinError(InputError):
     pass
 
 

@@ -6,13 +6,14 @@ import klayout.db as db
 
 from yardsizer import rules as kit_rules
 from yardsizer import template as cell_template
+from yardsizer.errors import InputError
 from yardsizer.layout.geometry import (ACTIV, CONT, DBU, METAL1, METAL1_PIN, METAL1_TEXT, NWELL,
-                                       PR_BOUNDARY, PSD, box, layer, region, units)
+                                       PR_BOUNDARY, PSD, box, layer, region, units, write_gds)
 
 SUPPLIES = ("VDD", "VSS")
 
 
-class PostError(RuntimeError):
+class PostError(InputError):
     pass
 
 
@@ -177,7 +178,7 @@ def finish(source, target, name, ports, template=None, rules=None):
     for other in [c for c in layout.each_cell() if c.cell_index() != cell.cell_index()]:
         layout.delete_cell(other.cell_index())
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(target))
+    write_gds(layout, target)
     return width
 
 

@@ -1,0 +1,9 @@
+# a set NMOS shorter than the kit's 0.13 um
+command = ["build"]
+says = ["tech/cells.toml", "ys_th22_1", "set_nmos", "min_length"]
+removes = ["ys_th22_1"]
+
+[[edit]]
+file = "tech/cells.toml"
+section = "ys_th22_1"
+replace = ["set_nmos = { w = 0.74, l = 0.13 }", "set_nmos = { w = 0.74, l = 0.10 }"]

@@ -1,0 +1,90 @@
+import os
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MUTANTS = sorted((ROOT / "tests" / "mutants").glob("*.patch"))
+PENDING = ROOT / "signoff" / "pending"
+UNIT_TESTS = ["tests/test_template.py", "tests/test_gates.py", "tests/test_cells.py", "tests/test_styles.py",
+              "tests/test_draw.py", "tests/test_layout.py", "tests/test_pins.py", "tests/test_verilog.py",
+              "tests/test_coverage.py"]
+# the build's own error path is tested through the command
+COMMAND_TESTS = {"yardsizer/cli.py": ["tests/test_bad_inputs.py"]}
+WORKERS = min(4, os.cpu_count() or 1)
+
+
+def tree_files():
+    listed = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard", "-z"],
+                            cwd=ROOT, capture_output=True, check=True).stdout.decode()
+    return [name for name in listed.split("\0") if name and (ROOT / name).is_file()]
+
+
+def listed_survivors():
+    rows = [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    return {row.removeprefix("mutant:") for row in rows if row.startswith("mutant:")}
+
+
+def first_line(path):
+    return path.read_text().splitlines()[0]
+
+
+def patched_file(path):
+    files = [line.split()[1].removeprefix("b/") for line in path.read_text().splitlines() if line.startswith("+++ ")]
+    assert len(files) == 1, f"{path.name} must change one file"
+    return files[0]
+
+
+def outcome(patch, folder):
+    """'caught' when the unit tests fail on the patched copy, 'survived' when they pass."""
+    root = folder / patch.stem
+    for name in tree_files():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, root / name)
+    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=root, capture_output=True, text=True)
+    if applied.returncode != 0:
+        return f"does not apply: {applied.stdout.strip()} {applied.stderr.strip()}"
+    tests = COMMAND_TESTS.get(patched_file(patch), UNIT_TESTS)
+    result = subprocess.run([sys.executable, "-m", "pytest", "-x", "-q", "-p", "no:cacheprovider", *tests],
+                            cwd=root, env={**os.environ, "PYTHONPATH": str(root)}, capture_output=True, text=True, timeout=900)
+    if result.returncode == 1:
+        return "caught"
+    if result.returncode == 0:
+        return "survived"
+    return f"pytest ended with {result.returncode}: {result.stdout[-400:]}"
+
+
+@pytest.fixture(scope="module")
+def outcomes(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mutants")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        found = dict(zip(MUTANTS, pool.map(lambda patch: outcome(patch, folder), MUTANTS)))
+    for patch, result in found.items():
+        print(f"{patch.stem}: {result}")
+    return found
+
+
+def test_there_are_mutants():
+    assert len(MUTANTS) >= 16
+
+
+@pytest.mark.parametrize("patch", MUTANTS, ids=lambda path: path.stem)
+def test_mutant_says_it_is_a_test_bug(patch):
+    assert first_line(patch).startswith("Deliberate test bug:")
+    assert (ROOT / patched_file(patch)).is_file()
+
+
+@pytest.mark.parametrize("patch", MUTANTS, ids=lambda path: path.stem)
+def test_unit_tests_catch_the_mutant(patch, outcomes):
+    # A survivor listed in signoff/pending is a known miss; a listed one that is caught must leave the list.
+    listed = patch.stem in listed_survivors()
+    assert outcomes[patch] in ("caught", "survived"), outcomes[patch]
+    assert outcomes[patch] == ("survived" if listed else "caught")
+
+
+def test_listed_survivors_are_mutants():
+    assert listed_survivors() <= {patch.stem for patch in MUTANTS}

@@ -1,0 +1,3 @@
+from yardsizer.cli import main
+
+main()

@@ -4,14 +4,18 @@ yardsizer sizes and lays out Null Convention Logic threshold gates with hysteres
 
 ## Set-up
 
-On a fresh machine, from the project's root:
+PDK_ROOT must name the folder that holds the kit (the one with ihp-sg13g2 in it), because the build reads the kit's rule values from its KLayout rule file there. Then, on a fresh machine, from the project's root:
 
 ```
 make        # builds every cell from source, then runs signoff run signoff/yardsizer.toml
 make test   # the tests
 ```
 
-`make` installs a Python 3.11 venv in .venv with lclayout 0.0.18 and the klayout module 0.29.12. We pin that klayout because lclayout 0.0.18 stopped in its notch filling with 0.30.12 in the probe recorded in the plan. `make views` copies the built schematics, LEF, Verilog and lclayout technology file over the committed ones after a change. `make place CELL=ys_inv_1` lets lclayout place a cell afresh and stores the placement in tech/placement. `make placements` places every cell again and fails when a placement differs from the stored one, and `make generality` draws the gates of tech/generality.toml and runs drc and lvs on them.
+The first `make` makes a Python 3.11 venv in .venv and installs the packages that pyproject.toml lists, quietly, in about a minute: lclayout 0.0.18, the klayout module 0.29.12 and pytest. We pin that klayout because lclayout 0.0.18 stopped in its notch filling with 0.30.12 in the probe recorded in the plan. yardsizer itself is not installed. Make runs it from the tree as `.venv/bin/python -m yardsizer`, with the tree on PYTHONPATH, and so can you.
+
+`make views` copies the built schematics, LEF, Verilog and lclayout technology file over the committed ones after a change. `make place CELL=ys_inv_1` lets lclayout place a cell afresh and stores the placement in tech/placement. `make placements` places every cell again and fails when a placement differs from the stored one, and `make generality` draws the gates of tech/generality.toml and runs drc and lvs on them.
+
+An input that the tool can't use stops it with one line that names the file, the cell and the key, and exit status 1. This holds for the cell table, the template (checked against the kit's rules on every build), PDK_ROOT and cell names. A cell's views are written to build/.stage and moved into build/ together once all are written. A cell that fails loses every view in build/, so no check can pass on views that the present source can't build. `yardsizer views` copies all the views or none.
 
 The project needs these tools on PATH: `signoff` (the sign-off command of this machine), ngspice, Magic, Netgen, KLayout, Icarus Verilog and `setarch` (util-linux). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending with its reason. That file also lists every cell, fault, study and block of the requirements that is not built yet.
 
@@ -70,7 +74,7 @@ tech/generality.toml holds gates that are not library cells, drawn by the same p
 | ys_th23_g (TH23) | lclayout | not drawn |
 | ys_thand0_g (THand0) | lclayout | not drawn |
 
-TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y and ns1 interleave, and one Metal1 layer between the rows can't connect both. Both stay listed in signoff/pending.
+TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y and ns1 interleave, and one Metal1 layer between the rows can't connect both. Both stay listed in signoff/pending. The generality build runs with `--keep-going`, which leaves such a cell's layout, LEF and Verilog out of build/generality but keeps the schematic just written from the table, because signoff's LVS of each cell reads the schematics of the whole set.
 
 ## Layout of the repository
 
@@ -82,4 +86,6 @@ TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y a
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | benches/ | ngspice benches that signoff runs |
 | tests/faults/ | patches that plant a deliberate test bug in a copy, for signoff's faults check |
+| tests/mutants/ | single-line deliberate test bugs that the unit tests must catch (tests/test_mutants.py) |
+| tests/cases/bad_inputs/ | bad inputs that the command must refuse with one line (tests/test_bad_inputs.py) |
 | doc/ | design review table |
