@@ -12,14 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "bad_inputs"
 CASE_KEYS = {"command", "says", "removes", "edit", "environment"}
 VIEW_FILES = (("cells", "spice"), ("draw", "gds"), ("gds", "gds"), ("lef", "lef"), ("verilog", "v"))
-CELLS = ("ys_th22_1", "ys_inv_1", "ys_tap_1", "ys_th23w2_1")
-
-
-# COPIES OF THE TREE
-def tree_files():
-    listed = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard", "-z"],
-                            cwd=ROOT, capture_output=True, check=True).stdout.decode()
-    return [name for name in listed.split("\0") if name and (ROOT / name).is_file()]
+CELLS = tuple(tomllib.loads((ROOT / "tech" / "cells.toml").read_text()))
 
 
 def run(root, *arguments, environment=None):
@@ -30,11 +23,8 @@ def run(root, *arguments, environment=None):
 
 
 @pytest.fixture(scope="module")
-def good(tmp_path_factory):
-    root = tmp_path_factory.mktemp("good") / "tree"
-    for name in tree_files():
-        (root / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, root / name)
+def good(tmp_path_factory, copy_tree):
+    root = copy_tree(tmp_path_factory.mktemp("good") / "tree")
     result = run(root, "build")
     assert result.returncode == 0, result.stderr
     return root
@@ -202,3 +192,22 @@ def test_keep_going_keeps_nothing_of_a_cell_with_a_bad_entry(good, tmp_path):
     assert result.returncode == 0, result.stderr
     assert "min_length" in result.stdout
     assert not views_of("ys_th22_1") & set(snapshot(root / "build"))
+
+
+# A CRASH IN THE DRAWING
+def test_crash_in_a_cell_leaves_no_view_and_no_stage(good, tmp_path, monkeypatch):
+    from yardsizer import cli
+
+    out = tmp_path / "build"
+    shutil.copytree(good / "build", out)
+
+    def crash(name, entry, stage, kit_template, kit_rules):
+        (stage / "cells").mkdir(parents=True)
+        (stage / "cells" / f"{name}.spice").write_text("* half a build\n")
+        raise KeyError("planted")
+
+    monkeypatch.setattr(cli, "draw_views", crash)
+    with pytest.raises(KeyError):
+        cli.build_cell("ys_inv_1", {}, out, None, None, keep_schematic=True)
+    assert not views_of("ys_inv_1") & set(snapshot(out))
+    assert not (out / cli.STAGE).exists() or not any((out / cli.STAGE).iterdir())

@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,12 +17,6 @@ COMMAND_TESTS = {"yardsizer/cli.py": ["tests/test_bad_inputs.py"]}
 WORKERS = min(4, os.cpu_count() or 1)
 
 
-def tree_files():
-    listed = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard", "-z"],
-                            cwd=ROOT, capture_output=True, check=True).stdout.decode()
-    return [name for name in listed.split("\0") if name and (ROOT / name).is_file()]
-
-
 def listed_survivors():
     rows = [line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
     return {row.removeprefix("mutant:") for row in rows if row.startswith("mutant:")}
@@ -39,12 +32,8 @@ def patched_file(path):
     return files[0]
 
 
-def outcome(patch, folder):
+def outcome(patch, root):
     """'caught' when the unit tests fail on the patched copy, 'survived' when they pass."""
-    root = folder / patch.stem
-    for name in tree_files():
-        (root / name).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / name, root / name)
     applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=root, capture_output=True, text=True)
     if applied.returncode != 0:
         return f"does not apply: {applied.stdout.strip()} {applied.stderr.strip()}"
@@ -59,10 +48,10 @@ def outcome(patch, folder):
 
 
 @pytest.fixture(scope="module")
-def outcomes(tmp_path_factory):
+def outcomes(tmp_path_factory, copy_tree):
     folder = tmp_path_factory.mktemp("mutants")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        found = dict(zip(MUTANTS, pool.map(lambda patch: outcome(patch, folder), MUTANTS)))
+        found = dict(zip(MUTANTS, pool.map(lambda patch: outcome(patch, copy_tree(folder / patch.stem)), MUTANTS)))
     for patch, result in found.items():
         print(f"{patch.stem}: {result}")
     return found

@@ -80,9 +80,12 @@ def entry_problem(name, entry, template):
     if not NAME.fullmatch(name):
         return "cell names are ys_ then lower-case letters, digits and underscores"
     style = entry.get("style")
+    if style is None:
+        return "style: missing"
+    if style == "differential":
+        return "style: differential is not built yet"
     if style not in SIZES:
-        built = ", ".join(SIZES)
-        return f"style: {style!r} is not one of {built}" if style != "differential" else "style: differential is not built yet"
+        return f"style: {style!r} is not one of {', '.join(SIZES)}"
     allowed = (*REQUIRED[style], *OPTIONAL.get(style, ()), *SIZES[style])
     for key in entry:
         if key not in allowed:
@@ -109,9 +112,9 @@ def entry_problem(name, entry, template):
         if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
             return f"sites: {sites!r} is not a whole number of at least 1"
     for key in SIZES[style]:
-        problem = size_problem(key, entry[key], template)
-        if problem:
-            return f"{key}: {problem}"
+        found = size_problem(key, entry[key], template)
+        if found:
+            return f"{key}: {found}"
     return None
 
 

@@ -82,8 +82,13 @@ def placed_cells(table):
     return [name for name, entry in table.items() if entry.get("placement") == "lclayout"]
 
 
+def lclayout_tech():
+    kit_rules = rules.load()
+    write(BUILD / "tech" / "lclayout_tech.py", lctech.render(template.load_checked(rules=kit_rules), kit_rules))
+
+
 def place(names, table):
-    write(BUILD / "tech" / "lclayout_tech.py", lctech.render())
+    lclayout_tech()
     for name in names:
         entry = table[name]
         if entry.get("placement") != "lclayout":
@@ -96,7 +101,7 @@ def place(names, table):
 
 def check_placements(names, table, workers):
     """Place every cell again and compare with the stored placement."""
-    write(BUILD / "tech" / "lclayout_tech.py", lctech.render())
+    lclayout_tech()
 
     def one(name):
         start = time.monotonic()
@@ -188,10 +193,10 @@ def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False):
         for source, target in zip(staged, view_paths(name, out)):
             target.parent.mkdir(parents=True, exist_ok=True)
             os.replace(source, target)
-    except InputError:
+    except BaseException as error:
         remove_views([name], out)
         schematic = stage / "cells" / f"{name}.spice"
-        if keep_schematic and schematic.is_file():
+        if keep_schematic and isinstance(error, InputError) and schematic.is_file():
             (out / "cells").mkdir(parents=True, exist_ok=True)
             os.replace(schematic, out / "cells" / schematic.name)
         raise
@@ -201,9 +206,7 @@ def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False):
 
 
 def located(error, name, table_path):
-    message = str(error)
-    message = message[len(name) + 2:] if message.startswith(f"{name}: ") else message
-    return f"{shown(table_path)}: {name}: {message}"
+    return f"{shown(table_path)}: {name}: {str(error).removeprefix(f'{name}: ')}"
 
 
 def entry_problems(names, table, table_path, kit_template):
