@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -33,16 +34,20 @@ def patched_file(path):
 
 
 def outcome(patch, root):
-    """'caught' when the unit tests fail on the patched copy, 'survived' when they pass."""
+    """'caught' when a unit test fails on the patched copy, 'survived' when all pass; anything else is a fault of the run."""
+    # the command tests copy the tree as git lists it
+    for command in (["git", "init", "-q"], ["git", "add", "-A"]):
+        subprocess.run(command, cwd=root, capture_output=True, check=True)
     applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=root, capture_output=True, text=True)
     if applied.returncode != 0:
         return f"does not apply: {applied.stdout.strip()} {applied.stderr.strip()}"
     tests = COMMAND_TESTS.get(patched_file(patch), UNIT_TESTS)
     result = subprocess.run([sys.executable, "-m", "pytest", "-x", "-q", "-p", "no:cacheprovider", *tests],
                             cwd=root, env={**os.environ, "PYTHONPATH": str(root)}, capture_output=True, text=True, timeout=900)
-    if result.returncode == 1:
+    summary = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else ""
+    if result.returncode == 1 and re.search(r"\d+ failed", summary) and not re.search(r"\d+ errors?\b", summary):
         return "caught"
-    if result.returncode == 0:
+    if result.returncode == 0 and re.search(r"\d+ passed", summary):
         return "survived"
     return f"pytest ended with {result.returncode}: {result.stdout[-400:]}"
 
@@ -77,3 +82,33 @@ def test_unit_tests_catch_the_mutant(patch, outcomes):
 
 def test_listed_survivors_are_mutants():
     assert listed_survivors() <= {patch.stem for patch in MUTANTS}
+
+
+# THE HARNESS ITSELF
+def planted(tmp_path, change):
+    """A patch of yardsizer/template.py made by change(text)."""
+    name = "yardsizer/template.py"
+    for side, text in (("a", (ROOT / name).read_text()), ("b", change((ROOT / name).read_text()))):
+        (tmp_path / side / name).parent.mkdir(parents=True)
+        (tmp_path / side / name).write_text(text)
+    diff = subprocess.run(["diff", "-u", "--label", f"a/{name}", "--label", f"b/{name}", f"a/{name}", f"b/{name}"],
+                          cwd=tmp_path, capture_output=True, text=True).stdout
+    patch = tmp_path / "planted.patch"
+    patch.write_text("Deliberate test bug: see the test that writes it.\n\n" + diff)
+    return patch
+
+
+def test_a_change_that_breaks_nothing_survives(tmp_path, copy_tree):
+    patch = planted(tmp_path, lambda text: text + "\n# SPARE\n")
+    assert outcome(patch, copy_tree(tmp_path / "tree")) == "survived"
+
+
+def test_a_change_that_stops_the_import_is_no_catch(tmp_path, copy_tree):
+    patch = planted(tmp_path, lambda text: text + "\nraise ImportError('planted')\n")
+    assert outcome(patch, copy_tree(tmp_path / "tree")).startswith("pytest ended")
+
+
+def test_a_patch_that_does_not_apply_is_no_catch(tmp_path, copy_tree):
+    patch = planted(tmp_path, lambda text: text.replace("GRID = 0.005", "GRID = 0.001"))
+    patch.write_text(patch.read_text().replace("-GRID = 0.005", "-GRID = 0.0125"))
+    assert outcome(patch, copy_tree(tmp_path / "tree")).startswith("does not apply")

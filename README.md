@@ -86,6 +86,6 @@ TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y a
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | benches/ | ngspice benches that signoff runs |
 | tests/faults/ | patches that plant a deliberate test bug in a copy, for signoff's faults check |
-| tests/mutants/ | single-line deliberate test bugs that the unit tests must catch (tests/test_mutants.py) |
+| tests/mutants/ | single-line deliberate test bugs, each applied to a copy, that the tests must catch (tests/test_mutants.py) |
 | tests/cases/bad_inputs/ | bad inputs that the command must refuse with one line (tests/test_bad_inputs.py) |
 | doc/ | design review table |
