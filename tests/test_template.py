@@ -206,6 +206,12 @@ def test_grid_shape_on_and_past(drawn, kit_rules, key, on, past, rule):
     assert rule in rules_found(drawn, kit_rules)
 
 
+@pytest.mark.parametrize("width", [0.0, -0.48])
+def test_site_without_width_is_a_finding(drawn, kit_rules, width):
+    drawn["site"]["width"] = width
+    assert "site" in rules_found(drawn, kit_rules)
+
+
 # KEYS OF THE TEMPLATE
 def test_unknown_template_key_is_refused(tmp_path):
     text = template.TEMPLATE_FILE.read_text().replace("bottom = 2.35\ntop_overhang", "botom = 2.35\ntop_overhang")

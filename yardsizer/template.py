@@ -163,7 +163,9 @@ def check(template, rules):
     if abs(contact_pitch - site_width) > EPSILON:
         findings.append(Finding("ties", "tie contact pitch against the site", contact_pitch, site_width,
                                 ("ties.contact_pitch", "site.width")))
-    if abs(column / site_width - round(column / site_width)) > EPSILON:
+    if site_width < GRID:
+        findings.append(Finding("site", "site width", site_width, GRID, ("site.width",)))
+    elif abs(column / site_width - round(column / site_width)) > EPSILON:
         findings.append(Finding("columns", "column pitch in whole sites", column, site_width * round(column / site_width),
                                 ("columns.pitch", "site.width")))
     for section in ("site", "devices", "nwell", "psd", "ties", "rails", "columns"):
