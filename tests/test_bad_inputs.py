@@ -76,6 +76,7 @@ def apply(edit, root):
 def read_case(path):
     case = tomllib.loads(path.read_text())
     assert set(case) <= CASE_KEYS and {"command", "says", "removes"} <= set(case), f"{path.name} is garbled"
+    assert case["says"], f"{path.name} names nothing that the line must say"
     return case
 
 
@@ -154,9 +155,14 @@ def test_edit_that_no_longer_matches_fails(good, tmp_path):
         apply({"file": "tech/cells.toml", "section": "ys_none", "delete": "gate"}, root)
 
 
-def test_garbled_case_fails(tmp_path):
+@pytest.mark.parametrize("text", [
+    'command = ["build"]\nsays = ["x"]\nremoves = []\nexpect = 1\n',
+    'command = ["build"]\nsays = []\nremoves = []\n',
+    'command = ["build"]\nremoves = []\n',
+])
+def test_garbled_case_fails(tmp_path, text):
     path = tmp_path / "case.toml"
-    path.write_text('command = ["build"]\nsays = []\nremoves = []\nexpect = 1\n')
+    path.write_text(text)
     with pytest.raises(AssertionError):
         read_case(path)
 

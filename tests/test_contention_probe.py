@@ -1,24 +1,15 @@
 import copy
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+import case_module
 from yardsizer import cells, ngspice, styles, template
 
 CASES = Path(__file__).parent / "cases"
 SUPPLY = 1.08
 THRESHOLD = 0.52
-
-
-def load_probe():
-    spec = importlib.util.spec_from_file_location("th23w2_contention_probe", CASES / "th23w2_contention_probe.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-probe = load_probe()
+probe = case_module.load("th23w2_contention_probe")
 
 
 def good_figures(**changes):

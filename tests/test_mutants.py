@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+import make_mutants
+
 ROOT = Path(__file__).resolve().parent.parent
 MUTANTS = sorted((ROOT / "tests" / "mutants").glob("*.patch"))
 PENDING = ROOT / "signoff" / "pending"
@@ -88,14 +90,18 @@ def test_listed_survivors_are_mutants():
 def planted(tmp_path, change):
     """A patch of yardsizer/template.py made by change(text)."""
     name = "yardsizer/template.py"
-    for side, text in (("a", (ROOT / name).read_text()), ("b", change((ROOT / name).read_text()))):
-        (tmp_path / side / name).parent.mkdir(parents=True)
-        (tmp_path / side / name).write_text(text)
-    diff = subprocess.run(["diff", "-u", "--label", f"a/{name}", "--label", f"b/{name}", f"a/{name}", f"b/{name}"],
-                          cwd=tmp_path, capture_output=True, text=True).stdout
+    text = (ROOT / name).read_text()
     patch = tmp_path / "planted.patch"
-    patch.write_text("Deliberate test bug: see the test that writes it.\n\n" + diff)
+    patch.write_text("Deliberate test bug: see the test that writes it.\n\n" + make_mutants.diff_of(name, text, change(text)))
     return patch
+
+
+def test_patches_are_the_generators():
+    assert {patch.stem for patch in MUTANTS} == {mutant for mutant, *_ in make_mutants.MUTANTS}
+    for mutant, name, old, new, what in make_mutants.MUTANTS:
+        text = (ROOT / name).read_text()
+        written = make_mutants.patch_text(what, name, text, text.replace(old, new))
+        assert (ROOT / "tests" / "mutants" / f"{mutant}.patch").read_text() == written, f"run tests/make_mutants.py for {mutant}"
 
 
 def test_a_change_that_breaks_nothing_survives(tmp_path, copy_tree):

@@ -1,22 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
+import case_module
 import test_extracted
 
-CASES = Path(__file__).parent / "cases"
 SUPPLY = 1.2
-
-
-def load_probe():
-    spec = importlib.util.spec_from_file_location("charge_share_probe", CASES / "charge_share_probe.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-probe = load_probe()
+probe = case_module.load("charge_share_probe")
 
 
 def good_sequence():

@@ -11,7 +11,7 @@ CELLS_FILE = ROOT / "tech" / "cells.toml"
 STYLES = ("semi-static", "differential", "static", "no logic")
 PLACEMENTS = ("lclayout", "euler")
 NAME = re.compile(r"ys_[a-z0-9_]+")
-GRID = 0.005
+GRID = cell_template.GRID
 
 # KEYS OF EACH STYLE
 SIZES = {
@@ -47,6 +47,12 @@ def row_limits(template):
     return {"n": round(devices["nmos_top"] - devices["offset"], 3), "p": round(top - devices["pmos_bottom"], 3)}
 
 
+def fingers(width, limit):
+    """Count and width of the equal fingers that a device of this width splits into to fit a row of limit."""
+    count = math.ceil(round(width / limit, 6))
+    return count, round(round(width / count / GRID) * GRID, 3)
+
+
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
@@ -68,8 +74,7 @@ def size_problem(key, size, template):
     if size["w"] < least_width - 1e-9:
         return f"w = {size['w']} um, under the template's min_width of {least_width} um"
     limit = row_limits(template)["n" if key.endswith("_nmos") else "p"]
-    fingers = math.ceil(round(size["w"] / limit, 6))
-    finger = round(size["w"] / fingers / GRID) * GRID
+    _, finger = fingers(size["w"], limit)
     if finger < least_width - 1e-9 or finger > limit + 1e-9:
         return f"w = {size['w']} um does not split into fingers of {least_width} to {limit} um"
     return None

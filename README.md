@@ -11,7 +11,7 @@ make        # builds every cell from source, then runs signoff run signoff/yards
 make test   # the tests
 ```
 
-The first `make` makes a Python 3.11 venv in .venv and installs the packages that pyproject.toml lists, quietly, in about a minute: lclayout 0.0.18, the klayout module 0.29.12 and pytest. We pin that klayout because lclayout 0.0.18 stopped in its notch filling with 0.30.12 in the probe recorded in the plan. yardsizer itself is not installed. Make runs it from the tree as `.venv/bin/python -m yardsizer`, with the tree on PYTHONPATH, and so can you.
+The first `make` makes a Python 3.11 venv in .venv and installs the packages that pyproject.toml lists, quietly, in about a minute (62 s in the venv step of the clean-clone CI run at commit b161584): lclayout 0.0.18, the klayout module 0.29.12 and pytest. We pin that klayout because lclayout 0.0.18 stopped in its notch filling with 0.30.12 in the probe recorded in the plan. yardsizer itself is not installed. Make runs it from the tree as `.venv/bin/python -m yardsizer`, with the tree on PYTHONPATH, and so can you.
 
 `make views` copies the built schematics, LEF, Verilog and lclayout technology file over the committed ones after a change. `make place CELL=ys_inv_1` lets lclayout place a cell afresh and stores the placement in tech/placement. `make placements` places every cell again and fails when a placement differs from the stored one, and `make generality` draws the gates of tech/generality.toml and runs drc and lvs on them.
 
@@ -86,6 +86,6 @@ TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y a
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | benches/ | ngspice benches that signoff runs |
 | tests/faults/ | patches that plant a deliberate test bug in a copy, for signoff's faults check |
-| tests/mutants/ | single-line deliberate test bugs, each applied to a copy, that the tests must catch (tests/test_mutants.py) |
+| tests/mutants/ | single-line deliberate test bugs, written by tests/make_mutants.py, each applied to a copy, that the tests must catch (tests/test_mutants.py) |
 | tests/cases/bad_inputs/ | bad inputs that the command must refuse with one line (tests/test_bad_inputs.py) |
 | doc/ | design review table |
