@@ -11,6 +11,11 @@ TH22 = {
     "output_nmos": {"w": 0.74, "l": 0.13}, "output_pmos": {"w": 1.12, "l": 0.13},
     "keeper_nmos": {"w": 0.30, "l": 0.58}, "keeper_pmos": {"w": 0.30, "l": 0.13},
 }
+TH22D = {
+    "gate": "TH22", "style": "differential", "placement": "lclayout", "reason": "lclayout places it",
+    "set_nmos": {"w": 0.74, "l": 0.13}, "reset_nmos": {"w": 0.74, "l": 0.13},
+    "cross_nmos": {"w": 0.30, "l": 0.13}, "cross_pmos": {"w": 0.30, "l": 0.13},
+}
 TAP = {"style": "no logic", "function": "tap", "sites": 1}
 
 
@@ -118,16 +123,52 @@ def test_cell_names(name, good):
     assert (problem(TH22, name) is None) == good
 
 
-def test_differential_is_not_built_yet():
-    assert "not built yet" in problem({**TH22, "style": "differential"})
-
-
 def test_function_must_be_known():
     assert problem({**TAP, "function": "fill"}, "ys_tap_x").startswith("function:")
 
 
 def test_placement_needs_words():
     assert problem({**TH22, "reason": "  "}).startswith("reason:")
+
+
+# DIFFERENTIAL
+def test_differential_entry_passes():
+    assert problem(TH22D, "ys_th22d_x") is None
+
+
+@pytest.mark.parametrize("key", ["style", "gate", "placement", "reason", "set_nmos", "reset_nmos", "cross_nmos", "cross_pmos"])
+def test_differential_missing_key_is_named(key):
+    entry = copy.deepcopy(TH22D)
+    del entry[key]
+    assert problem(entry, "ys_th22d_x") == f"{key}: missing"
+
+
+@pytest.mark.parametrize("key", ["reset_pmos", "keeper_nmos"])
+def test_semi_static_key_in_a_differential_cell_is_refused(key):
+    found = problem({**TH22D, key: {"w": 0.74, "l": 0.13}}, "ys_th22d_x")
+    assert found.startswith(f"{key}: not a key of a differential cell")
+
+
+@pytest.mark.parametrize("key", ["set_nmos", "reset_nmos", "cross_nmos", "cross_pmos"])
+def test_differential_size_on_and_past_the_least(key):
+    def sized(w, l):
+        return {**TH22D, key: {"w": w, "l": l}}
+
+    assert problem(sized(0.15, 0.13), "ys_th22d_x") is None
+    assert problem(sized(0.145, 0.13), "ys_th22d_x").startswith(f"{key}: w = 0.145 um, under the template's min_width")
+    assert problem(sized(0.74, 0.125), "ys_th22d_x").startswith(f"{key}: l = 0.125 um, under the template's min_length")
+
+
+@pytest.mark.parametrize("row, refused", [("n", "set_nmos"), ("p", "cross_pmos")])
+def test_differential_sizes_split_in_their_own_row(row, refused):
+    kit = copy.deepcopy(KIT)
+    devices = kit["devices"]
+    if row == "n":
+        devices["nmos_top"] = round(devices["offset"] + 0.145, 3)
+    else:
+        devices["pmos_bottom"] = round(kit["site"]["height"] - devices["offset"] - 0.145, 3)
+    found = cells.entry_problem("ys_th22d_x", TH22D, kit)
+    assert found.startswith(f"{refused}:") and "fingers" in found
 
 
 # THE TABLE FILE

@@ -291,10 +291,10 @@ def test_pin_gets_no_track_across_a_through_net(kit_template, kit_rules):
     pin.pin = True
     blocker = stub_net("Y", "n", only)
     router = bare_router([pin, blocker], kit_template, kit_rules, width=2 * site)
-    assert [x for x, _ in router.pin_options(pin)] == [pytest.approx(only)]
+    assert [x for _, x, _ in router.pin_options("A")] == [pytest.approx(only)]
 
     blocker.stubs["p"].append(only)
-    assert router.pin_options(pin) == []
+    assert router.pin_options("A") == []
     assert router.route() == (None, ["A"])
 
 
@@ -304,7 +304,7 @@ def test_pin_tracks_nearest_its_own_terminals_first(first, second, kit_template,
     pin.stubs["p"].append(second)
     pin.pin = True
     router = bare_router([pin], kit_template, kit_rules, width=3.36)
-    found = [x for x, _ in router.pin_options(pin)]
+    found = [x for _, x, _ in router.pin_options("A")]
     nearest = [min(abs(x - own) for own in (first, second)) for x in found]
     assert found[0] == pytest.approx(1.92)
     assert nearest == sorted(nearest)
@@ -373,6 +373,79 @@ def test_pins_sit_on_distinct_metal2_tracks(tmp_path, kit_template, kit_rules):
     for net, (x, y) in drawing.pins.items():
         assert 0 < x < drawing.width
         assert y == drawing.tracks[net]
+
+
+# BRIDGES THROUGH A SHARED GATE
+def test_bridge_candidates_have_a_shared_gate_and_both_rows(kit_template, kit_rules):
+    circuit, slots = stored("ys_th22d_1")
+    assert draw.bridges(draw.Cell(circuit, slots, kit_template, kit_rules)) == ["Z", "Z_N"]
+
+    # A and Y are contacted in both rows but gate no column in both, so neither is a candidate.
+    slots = {"n": row((nmos("XN1", "Y", "A", "VSS"), "VSS", "Y"), (nmos("XN2", "A", "Y", "VSS"), "VSS", "A")),
+             "p": row((pmos("XP1", "Y", "B", "VDD"), "VDD", "Y"), (pmos("XP2", "A", "A", "VDD"), "VDD", "A"))}
+    cell = make_cell(slots, ["A", "B", "Y", "VDD", "VSS"], kit_template, kit_rules)
+    assert draw.bridges(cell) == []
+
+
+@pytest.mark.parametrize("name", ["ys_th22_1", "ys_th23w2_1", "ys_inv_1"])
+def test_no_bridge_where_one_trunk_a_net_routes(name, kit_template, kit_rules):
+    circuit, slots = stored(name)
+    _, _, route = draw.plan(circuit, slots, kit_template, kit_rules)
+    assert route.bridged == frozenset()
+    assert all(net.base == net.name for net in route.nets.values())
+
+
+def test_crossing_outputs_route_through_a_shared_gate(kit_template, kit_rules):
+    circuit, slots = stored("ys_th22d_1")
+    cell, frame, route = draw.plan(circuit, slots, kit_template, kit_rules)
+    assert route.bridged == frozenset({"Z"})
+    assert route.nets["Z"].stubs["p"] == [] and route.nets["Z:p"].stubs["n"] == []
+    assert route.nets["Z"].stubs["n"] and route.nets["Z:p"].stubs["p"]
+
+    # Z_N's trunk passes between Z's two trunks, over the column where Z's contacts meet.
+    below, between, above = (route.tracks[route.track[name]] for name in ("Z", "Z_N", "Z:p"))
+    assert below < between < above
+    column = next(column for column, slot in slots["n"].items() if slot.device.gate == "Z")
+    assert slots["p"][column].device.gate == "Z"
+    x = frame.columns[column]
+    assert (column, x) in route.nets["Z"].pads and (column, x) in route.nets["Z:p"].pads
+
+
+def pad_contacts(gds, x, kit_rules):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    poly = db.Region(top.begin_shapes_rec(layer(layout, GATPOLY))).merged()
+    contacts = db.Region(top.begin_shapes_rec(layer(layout, draw.CONT)))
+    column = db.Region(db.Box(units(x) - 1, -units(10), units(x) + 1, units(10)))
+    return poly, contacts.interacting(column).interacting(poly)
+
+
+def test_bridge_is_one_poly_shape_through_both_pads(tmp_path, kit_template, kit_rules):
+    circuit, slots = stored("ys_th22d_1")
+    cell, frame, route = draw.plan(circuit, slots, kit_template, kit_rules)
+    draw.draw_circuit(circuit, slots, tmp_path / "ys_th22d_1.gds", kit_template, kit_rules)
+    column = next(column for column, slot in slots["n"].items() if slot.device.gate == "Z")
+    poly, pads = pad_contacts(tmp_path / "ys_th22d_1.gds", frame.columns[column], kit_rules)
+    centres = sorted(round(box.bbox().center().y * draw.DBU, 3) for box in pads.each())
+    assert centres == [pytest.approx(route.tracks[route.track[name]]) for name in ("Z", "Z:p")]
+    assert poly.interacting(pads).count() == 1
+
+
+@pytest.mark.parametrize("gap", [0, 1])
+def test_close_bridge_pads_leave_no_poly_notch(gap, kit_template, kit_rules):
+    circuit, slots = stored("ys_th22d_1")
+    cell, frame, route = draw.plan(circuit, slots, kit_template, kit_rules)
+    # Z's two trunks on neighbouring tracks, or one apart, whatever the other nets do there
+    route.track["Z:p"] = route.track["Z"] + 1 + gap
+    canvas = draw.Canvas(circuit.name)
+    draw.draw_poly(canvas, cell, frame, route)
+    poly = db.Region(canvas.cell.begin_shapes_rec(layer(canvas.layout, GATPOLY))).merged()
+    column = next(column for column, slot in slots["n"].items() if slot.device.gate == "Z")
+    x = units(frame.columns[column])
+    near = poly & db.Region(db.Box(x - units(0.5), units(route.tracks[0] - 0.5), x + units(0.5), units(route.tracks[-1] + 0.5)))
+    assert near.space_check(units(kit_rules["Gat.b"])).count() == 0
+    assert near.notch_check(units(kit_rules["Gat.b"])).count() == 0
 
 
 # EULER ORDER

@@ -220,6 +220,87 @@ def test_bad_pin_or_edge():
         gate("TH23").side_states("A", "up")
 
 
+# DUAL RAIL
+def test_pairs_in_input_order():
+    assert gate("TH22").pairs() == [("A", "A_N"), ("B", "B_N")]
+    assert gate("THand0").pairs() == [("A", "A_N"), ("B", "B_N"), ("C", "C_N"), ("D", "D_N")]
+
+
+def test_dual_rail_of_th23w2():
+    rails = gate("TH23w2").dual_rail({"A": 1, "B": 0, "C": 1})
+    assert rails == {"A": 1, "A_N": 0, "B": 0, "B_N": 1, "C": 1, "C_N": 0}
+    assert list(rails) == ["A", "A_N", "B", "B_N", "C", "C_N"]
+
+
+@pytest.mark.parametrize("name", GATES)
+def test_dual_rail_round_trip(name):
+    reference = gate(name)
+    for vector in reference.vectors():
+        rails = reference.dual_rail(vector)
+        for pin, negated in reference.pairs():
+            assert rails[negated] == 1 - vector[pin]
+        assert reference.true_inputs(rails) == vector
+
+
+def test_dual_outputs():
+    th22 = gate("TH22")
+    assert th22.dual_outputs(1) == {"Z": 1, "Z_N": 0}
+    assert th22.dual_outputs(0) == {"Z": 0, "Z_N": 1}
+
+
+def test_th22_dual_rail_hysteresis_sequence():
+    th22 = gate("TH22")
+    steps = [
+        ({"A": 1, "A_N": 0, "B": 1, "B_N": 0}, {"Z": 1, "Z_N": 0}),
+        ({"A": 0, "A_N": 1, "B": 1, "B_N": 0}, {"Z": 1, "Z_N": 0}),
+        ({"A": 0, "A_N": 1, "B": 0, "B_N": 1}, {"Z": 0, "Z_N": 1}),
+        ({"A": 1, "A_N": 0, "B": 0, "B_N": 1}, {"Z": 0, "Z_N": 1}),
+        ({"A": 1, "A_N": 0, "B": 1, "B_N": 0}, {"Z": 1, "Z_N": 0}),
+    ]
+    state = 0
+    for rails, expected in steps:
+        state = th22.next_state(th22.true_inputs(rails), state)
+        assert th22.dual_outputs(state) == expected, rails
+
+
+@pytest.mark.parametrize("pin, true_level, complement_level", [
+    ("A", 1, 1), ("A", 0, 0), ("B", 1, 1), ("B", 0, 0),
+])
+def test_broken_pair_refused(pin, true_level, complement_level):
+    rails = {"A": 1, "A_N": 0, "B": 0, "B_N": 1, pin: true_level, f"{pin}_N": complement_level}
+    with pytest.raises(GateError, match=f"{pin} and {pin}_N are both {true_level}"):
+        gate("TH22").true_inputs(rails)
+
+
+@pytest.mark.parametrize("rails, message", [
+    ({"A": 1, "A_N": 0, "B": 0}, "no value for B_N"),
+    ({"A_N": 0, "B": 0, "B_N": 1}, "no value for A$"),
+    ({"A": 1, "B": 0}, "no value for A_N, B_N"),
+    ({"A": 1, "A_N": 0, "B": 0, "B_N": 2}, "B_N is 2"),
+    ({"A": -1, "A_N": 0, "B": 0, "B_N": 1}, "A is -1"),
+    ({"A": 1, "A_N": "0", "B": 0, "B_N": 1}, "A_N is '0'"),
+    ({"A": 1, "A_N": None, "B": 0, "B_N": 1}, "A_N is None"),
+])
+def test_garbled_dual_rail_vector_refused(rails, message):
+    with pytest.raises(GateError, match=message):
+        gate("TH22").true_inputs(rails)
+
+
+@pytest.mark.parametrize("vector, message", [
+    ({"A": 1}, "no value for B"),
+    ({"A": 1, "B": 2}, "B is 2"),
+])
+def test_garbled_vector_not_expanded(vector, message):
+    with pytest.raises(GateError, match=message):
+        gate("TH22").dual_rail(vector)
+
+
+@pytest.mark.parametrize("state", [2, -1, None, "1"])
+def test_garbled_state_has_no_outputs(state):
+    with pytest.raises(GateError, match="state is"):
+        gate("TH22").dual_outputs(state)
+
+
 # GARBLED DEFINITIONS
 @pytest.mark.parametrize("name, message", [
     ("TH24w3", "not one of the 27 gates"),

@@ -1,6 +1,8 @@
+import itertools
+
 import pytest
 
-from yardsizer import cells, styles, template
+from yardsizer import cells, gates, styles, template
 
 SIZES = {key: {"w": 0.74, "l": 0.13} for key in
          ("set_nmos", "reset_pmos", "output_nmos", "output_pmos", "keeper_nmos", "keeper_pmos")}
@@ -66,12 +68,130 @@ def test_lclayout_copy_uses_m_cards():
     assert all(line.split()[5] in ("NMOS", "PMOS") for line in lines)
 
 
+# DIFFERENTIAL
+DIFFERENTIAL_SIZES = {
+    "set_nmos": {"w": 0.74, "l": 0.13}, "reset_nmos": {"w": 0.52, "l": 0.13},
+    "cross_nmos": {"w": 0.30, "l": 0.13}, "cross_pmos": {"w": 0.42, "l": 0.13},
+}
+NETWORK_GATES = ("TH22", "TH23", "TH23w2", "THand0", "TH54w322")
+
+
+def differential(gate, **sizes):
+    entry = {"style": "differential", "gate": gate, **DIFFERENTIAL_SIZES, **sizes}
+    return styles.schematic(f"ys_{gate.lower()}d_x", entry)
+
+
+def rail_vectors(gate):
+    """Every level of both rails, legal or not."""
+    names = [pin for pair in gate.pairs() for pin in pair]
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        yield dict(zip(names, levels))
+
+
+@pytest.mark.parametrize("gate, expected", [("TH22", (6, 2)), ("TH23w2", (8, 2))])
+def test_differential_device_counts(gate, expected):
+    assert counts(differential(gate)) == expected
+
+
+@pytest.mark.parametrize("name", NETWORK_GATES)
+def test_differential_set_network_conducts_exactly_on_set(name):
+    gate = gates.gate(name)
+    set_devices = [device for device in differential(name).devices if device.name.startswith("XNS")]
+    assert {device.gate for device in set_devices} == set(gate.inputs)
+    for rails in rail_vectors(gate):
+        true = {pin: rails[pin] for pin in gate.inputs}
+        assert conducts(set_devices, rails, "Z_N", "VSS") == gate.sets(true), (name, rails)
+        assert not conducts(set_devices, rails, "Z_N", "Z")
+
+
+@pytest.mark.parametrize("name", NETWORK_GATES)
+def test_differential_reset_network_conducts_on_every_complement_high(name):
+    gate = gates.gate(name)
+    reset_devices = [device for device in differential(name).devices if device.name.startswith("XNR")]
+    assert len(reset_devices) == len(gate.inputs)
+    for rails in rail_vectors(gate):
+        every = all(rails[negated] for _, negated in gate.pairs())
+        assert conducts(reset_devices, rails, "Z", "VSS") == every, (name, rails)
+        assert not conducts(reset_devices, rails, "Z", "Z_N")
+
+
+def test_differential_networks_share_no_inner_node():
+    circuit = differential("THand0")
+    inner = {}
+    for device in circuit.devices:
+        for node in (device.drain, device.source):
+            if node not in ("Z", "Z_N", "VDD", "VSS"):
+                inner.setdefault(node, set()).add(device.name[:3])
+    assert inner and all(len(owners) == 1 for owners in inner.values())
+
+
+def test_differential_cross_coupled_pair():
+    device = {item.name: item for item in differential("TH22").devices}
+    wiring = {name: (device[name].kind, device[name].drain, device[name].gate, device[name].source)
+              for name in ("XNZ", "XPZ", "XNZN", "XPZN")}
+    assert wiring == {
+        "XNZ": ("n", "Z", "Z_N", "VSS"),
+        "XPZ": ("p", "Z", "Z_N", "VDD"),
+        "XNZN": ("n", "Z_N", "Z", "VSS"),
+        "XPZN": ("p", "Z_N", "Z", "VDD"),
+    }
+
+
+def test_differential_sizes_go_to_their_devices():
+    widths = {}
+    for device in differential("TH22").devices:
+        widths.setdefault(device.name.rstrip("0123456789"), set()).add(device.w)
+    assert widths == {"XNS": {0.74}, "XNR": {0.52}, "XNZ": {0.30}, "XNZN": {0.30}, "XPZ": {0.42}, "XPZN": {0.42}}
+
+
+@pytest.mark.parametrize("gate, ports", [
+    ("TH22", ["A", "A_N", "B", "B_N", "Z", "Z_N", "VDD", "VSS"]),
+    ("TH23w2", ["A", "A_N", "B", "B_N", "C", "C_N", "Z", "Z_N", "VDD", "VSS"]),
+])
+def test_differential_port_order(gate, ports):
+    assert differential(gate).ports == ports
+
+
+def test_library_differential_cell():
+    circuit = styles.schematic("ys_th22d_1")
+    assert circuit.ports == ["A", "A_N", "B", "B_N", "Z", "Z_N", "VDD", "VSS"]
+    assert counts(circuit) == (6, 2)
+
+
+@pytest.mark.parametrize("kind, key, whole", [("n", "reset_nmos", "XNR1"), ("p", "cross_pmos", "XPZ")])
+def test_differential_device_on_and_just_past_one_finger(kind, key, whole):
+    limit = styles.finger_limits(template.load())[kind]
+    on_limit = differential("TH22", **{key: {"w": limit, "l": 0.13}})
+    assert whole in [device.name for device in on_limit.devices]
+    past = differential("TH22", **{key: {"w": round(limit + 0.01, 3), "l": 0.13}})
+    names = [device.name for device in past.devices if device.name.startswith(f"{whole}_")]
+    assert names == [f"{whole}_1", f"{whole}_2"]
+
+
 # GARBLED INPUT
 def test_missing_size():
     entry = {"style": "semi-static", "gate": "TH22", **SIZES}
     del entry["keeper_nmos"]
     with pytest.raises(styles.StyleError):
         styles.schematic("ys_th22_x", entry)
+
+
+@pytest.mark.parametrize("key", list(DIFFERENTIAL_SIZES))
+def test_differential_missing_size(key):
+    entry = {"style": "differential", "gate": "TH22", **DIFFERENTIAL_SIZES}
+    del entry[key]
+    with pytest.raises(styles.StyleError, match=f"{key}: missing"):
+        styles.schematic("ys_th22d_x", entry)
+
+
+def test_differential_garbled_size():
+    with pytest.raises(styles.StyleError, match="cross_pmos"):
+        differential("TH22", cross_pmos={"w": "wide", "l": 0.13})
+
+
+def test_differential_garbled_gate():
+    with pytest.raises(gates.GateError):
+        differential("TH2x")
 
 
 def test_unknown_style():

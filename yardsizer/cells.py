@@ -16,11 +16,13 @@ GRID = cell_template.GRID
 # KEYS OF EACH STYLE
 SIZES = {
     "semi-static": ("set_nmos", "reset_pmos", "output_nmos", "output_pmos", "keeper_nmos", "keeper_pmos"),
+    "differential": ("set_nmos", "reset_nmos", "cross_nmos", "cross_pmos"),
     "static": ("output_nmos", "output_pmos"),
     "no logic": (),
 }
 REQUIRED = {
     "semi-static": ("style", "gate", "placement", "reason"),
+    "differential": ("style", "gate", "placement", "reason"),
     "static": ("style", "function", "placement", "reason"),
     "no logic": ("style", "function"),
 }
@@ -87,8 +89,6 @@ def entry_problem(name, entry, template):
     style = entry.get("style")
     if style is None:
         return "style: missing"
-    if style == "differential":
-        return "style: differential is not built yet"
     if style not in SIZES:
         return f"style: {style!r} is not one of {', '.join(SIZES)}"
     allowed = (*REQUIRED[style], *OPTIONAL.get(style, ()), *SIZES[style])

@@ -168,6 +168,8 @@ def draw_views(name, entry, out, kit_template, kit_rules):
     write(out / "lef" / f"{name}.lef", lef.macro_lef(final, circuit, kit_template))
     if entry["style"] == "semi-static":
         model = verilog.write_model(name, entry["gate"])
+    elif entry["style"] == "differential":
+        model = verilog.write_differential(name, entry["gate"])
     elif entry.get("function") == "inverter":
         model = verilog.write_inverter(name)
     else:

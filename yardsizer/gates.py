@@ -32,6 +32,11 @@ class GateError(InputError):
     pass
 
 
+def complement(pin):
+    """Name of the complement rail of an input of a differential gate."""
+    return f"{pin}_N"
+
+
 def parse_products(expression, inputs=INPUT_NAMES):
     """Read a sum of products such as "A+BC"; every letter must be one of inputs."""
     text = expression.replace(" ", "")
@@ -167,6 +172,39 @@ class Gate:
         """Every input vector, A as the most significant bit."""
         for levels in product((0, 1), repeat=len(self.inputs)):
             yield dict(zip(self.inputs, levels))
+
+    # DUAL RAIL
+    def pairs(self):
+        """(true, complement) rail names of every input, in input order."""
+        return [(pin, complement(pin)) for pin in self.inputs]
+
+    def dual_rail(self, vector):
+        """Both rails of every input, from the true inputs."""
+        asserted = self._asserted(vector)
+        rails = {}
+        for pin, negated in self.pairs():
+            rails[pin] = int(pin in asserted)
+            rails[negated] = int(pin not in asserted)
+        return rails
+
+    def true_inputs(self, rails):
+        """True inputs of a legal dual-rail vector; a pair that is not complementary is refused."""
+        rail_names = [name for pair in self.pairs() for name in pair]
+        missing = [name for name in rail_names if name not in rails]
+        if missing:
+            raise GateError(f"{self.name}: dual-rail vector {rails} has no value for {', '.join(missing)}")
+        for name in rail_names:
+            if rails[name] not in (0, 1):
+                raise GateError(f"{self.name}: {name} is {rails[name]!r}, must be 0 or 1")
+        for pin, negated in self.pairs():
+            if rails[pin] == rails[negated]:
+                raise GateError(f"{self.name}: {pin} and {negated} are both {rails[pin]}, not a complementary pair")
+        return {pin: rails[pin] for pin in self.inputs}
+
+    def dual_outputs(self, state):
+        if state not in (0, 1):
+            raise GateError(f"{self.name}: state is {state!r}, must be 0 or 1")
+        return {"Z": state, "Z_N": 1 - state}
 
     # ARCS
     def side_states(self, pin, edge):

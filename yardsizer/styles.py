@@ -127,6 +127,23 @@ def semi_static(name, entry):
     return Schematic(name, [*gate.inputs, "Z", "VDD", "VSS"], devices)
 
 
+def differential(name, entry):
+    gate = gates.gate(entry["gate"])
+    complements = [gates.complement(pin) for pin in gate.inputs]
+    set_network = Builder("n", "NS", size(entry, "set_nmos"))
+    set_network.place(flatten(factor(gate.set_products)), "Z_N", "VSS", outer_first_at_bottom=True)
+    reset_network = Builder("n", "NR", size(entry, "reset_nmos"))
+    reset_network.place(("series", complements), "Z", "VSS", outer_first_at_bottom=True)
+    devices = set_network.devices + reset_network.devices + [
+        Device("XNZ", "n", "Z", "Z_N", "VSS", **size(entry, "cross_nmos")),
+        Device("XPZ", "p", "Z", "Z_N", "VDD", **size(entry, "cross_pmos")),
+        Device("XNZN", "n", "Z_N", "Z", "VSS", **size(entry, "cross_nmos")),
+        Device("XPZN", "p", "Z_N", "Z", "VDD", **size(entry, "cross_pmos")),
+    ]
+    pairs = [pin for pair in zip(gate.inputs, complements) for pin in pair]
+    return Schematic(name, [*pairs, "Z", "Z_N", "VDD", "VSS"], devices)
+
+
 def static(name, entry):
     if entry.get("function") != "inverter":
         raise StyleError(f"{name}: no static function {entry.get('function')!r}")
@@ -164,6 +181,8 @@ def schematic(name, entry=None, template=None):
     style = entry.get("style")
     if style == "semi-static":
         circuit = semi_static(name, entry)
+    elif style == "differential":
+        circuit = differential(name, entry)
     elif style == "static":
         circuit = static(name, entry)
     elif style == "no logic":

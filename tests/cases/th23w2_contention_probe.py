@@ -1,11 +1,9 @@
-import argparse
-import shutil
 import sys
-import tempfile
-import time
 from pathlib import Path
 
-from yardsizer import cells, ngspice, styles, template
+import contention
+from contention import ProbeError, check_run, least_margin
+from yardsizer import styles
 
 DECK = Path(__file__).resolve().parent / "th23w2_contention_probe.sp"
 CELL = "ys_th23w2_1"
@@ -44,33 +42,10 @@ DELAYS = [
 FIGURES = [name for _, name, _ in FIGHTS] + ["threshold"] + [name for name, _, _ in LEVELS] + [name for name, _ in DELAYS]
 
 
-class ProbeError(Exception):
-    pass
-
-
 # SIZES
 def size_faults(entry, kit=None):
     """Sizes under the template's least length or width, or wider than one finger of their row."""
-    kit = kit or template.load()
-    least_length = kit["devices"]["min_length"]
-    least_width = kit["devices"]["min_width"]
-    fingers = styles.finger_limits(kit)
-    faults = []
-    for device in DEVICES:
-        try:
-            width = float(entry[device]["w"])
-            length = float(entry[device]["l"])
-        except (KeyError, TypeError, ValueError):
-            faults.append(f"{device} has no usable W and L")
-            continue
-        widest = fingers[device.rpartition("_")[2][0]]
-        if not length >= least_length:
-            faults.append(f"{device} L = {length} um is below {least_length} um")
-        if not width >= least_width:
-            faults.append(f"{device} W = {width} um is below {least_width} um")
-        if not width <= widest:
-            faults.append(f"{device} W = {width} um is wider than one finger, {widest} um")
-    return faults
+    return contention.size_faults(entry, DEVICES, kit=kit)
 
 
 def netlists(entry, folder):
@@ -91,24 +66,11 @@ def netlists(entry, folder):
 
 # NGSPICE RUN
 def read_figures(output):
-    try:
-        return ngspice.read_figures(output, FIGURES)
-    except ngspice.FigureError as error:
-        raise ProbeError(str(error)) from None
-
-
-def check_run(returncode, stdout, stderr, folder):
-    trouble = ngspice.trouble(stdout, stderr)
-    if returncode != 0 or trouble:
-        report = "\n".join(trouble) or stderr[-2000:]
-        raise ProbeError(f"ngspice exited with {returncode} in {folder}:\n{report}")
+    return contention.read_figures(output, FIGURES)
 
 
 def deck_text(values):
-    try:
-        return ngspice.fill(DECK.read_text(), values)
-    except ngspice.FigureError as error:
-        raise ProbeError(str(error)) from None
+    return contention.deck_text(DECK, values)
 
 
 def run_corner(folder, entry, section, supply, temperature):
@@ -122,11 +84,7 @@ def run_corner(folder, entry, section, supply, temperature):
         "half": supply / 2,
         "temp": temperature,
     }
-    try:
-        output = ngspice.run(deck_text(values), folder, DECK.name)
-    except ngspice.RunError as error:
-        raise ProbeError(str(error)) from None
-    return read_figures(output)
+    return contention.run_deck(DECK, folder, values, FIGURES)
 
 
 # JUDGING
@@ -147,18 +105,8 @@ def switching_faults(figures, supply):
     return faults
 
 
-def least_margin(results):
-    """The least margin over every corner and fight, as (margin, corner, fight)."""
-    return min((margin, corner, fight) for corner, fights in results.items() for fight, margin in fights.items())
-
-
 def margin_faults(results):
-    return [
-        f"{corner} {fight}: margin {margin:.0f} mV, the keeper wins"
-        for corner, fights in results.items()
-        for fight, margin in fights.items()
-        if not margin > 0
-    ]
+    return contention.margin_faults(results, "the keeper")
 
 
 # REPORT
@@ -178,65 +126,8 @@ def row(label, margin, figures, elapsed):
 
 
 def probe(entry, corners=CORNERS, runs=None):
-    faults = size_faults(entry)
-    if faults:
-        raise ProbeError("; ".join(faults))
-    if shutil.which("ngspice") is None:
-        raise ProbeError("ngspice is not on PATH")
-    try:
-        ngspice.spiceinit()
-    except ngspice.RunError as error:
-        raise ProbeError(str(error)) from None
-
-    runs = Path(runs) if runs else Path(tempfile.mkdtemp(prefix="th23w2_contention_"))
-    lines = header()
-    print("\n".join(lines))
-    print("-" * len(lines[-1]))
-    results = {}
-    faults = []
-    for corner, section, supply, temperature in corners:
-        label = f"{corner} {supply:.2f} V {temperature} C"
-        started = time.perf_counter()
-        try:
-            figures = run_corner(runs / corner, entry, section, supply, temperature)
-        except ProbeError as error:
-            print(f"{label:<16} no figures")
-            faults.append(f"{corner}: {error}")
-            continue
-        elapsed = time.perf_counter() - started
-        results[corner] = margins(figures)
-        print(row(label, results[corner], figures, elapsed))
-        faults += [f"{corner}: {fault}" for fault in switching_faults(figures, supply)]
-    faults += margin_faults(results)
-
-    if faults:
-        print(f"run folders kept in {runs}")
-    else:
-        shutil.rmtree(runs)
-    return results, faults
-
-
-def main(arguments=None):
-    parser = argparse.ArgumentParser(description=f"Keeper contention and switching of {CELL} across corners")
-    parser.add_argument("--cells", type=Path, default=cells.CELLS_FILE, help=f"take the sizes of {CELL} from this cell table")
-    parser.add_argument("--corner", action="append", choices=[corner for corner, *_ in CORNERS])
-    options = parser.parse_args(arguments)
-
-    corners = [corner for corner in CORNERS if not options.corner or corner[0] in options.corner]
-    started = time.perf_counter()
-    try:
-        entry = cells.cell(CELL, options.cells)
-        results, faults = probe(entry, corners)
-    except (ProbeError, cells.CellError) as error:
-        sys.exit(f"probe failed: {error}")
-
-    print(f"\n{len(corners)} ngspice runs in {time.perf_counter() - started:.1f} s")
-    if results:
-        margin, corner, fight = least_margin(results)
-        print(f"least margin {margin:.0f} mV ({fight} at {corner})")
-    if faults:
-        sys.exit("probe failed:\n" + "\n".join(faults))
+    return contention.probe(sys.modules[__name__], entry, corners, runs)
 
 
 if __name__ == "__main__":
-    main()
+    contention.main(sys.modules[__name__], f"Keeper contention and switching of {CELL} across corners")

@@ -302,14 +302,23 @@ class Cell:
 
 
 # CHANNEL ROUTING
+def part_name(net, row, bridged):
+    """Name of the trunk that serves net in row; a bridged net has one trunk a row, joined by its own gate."""
+    return f"{net}:p" if net in bridged and row == "p" else net
+
+
 @dataclass
 class Net:
     name: str
+    base: str = ""              # the schematic's net, where this is one trunk of a bridged net
     stubs: dict = field(default_factory=lambda: {"n": [], "p": []})   # x of contact columns
     pads: list = field(default_factory=list)                           # (column, x)
     pin: bool = False
     lo: float = 0.0
     hi: float = 0.0
+
+    def __post_init__(self):
+        self.base = self.base or self.name
 
 
 @dataclass
@@ -318,30 +327,46 @@ class Route:
     track: dict                 # net -> track index
     pins: dict                  # net -> (x, y) of its via site
     nets: dict
+    bridged: frozenset = frozenset()
+
+    def y(self, net, row):
+        return self.tracks[self.track[part_name(net, row, self.bridged)]]
+
+
+def bridges(cell):
+    """Nets that may cross another net's trunk through the poly of their own gate, shared by both rows."""
+    contacted = {row: {net for slot in cell.slots[row].values() for net in (slot.left, slot.right)} for row in ROWS}
+    shared = {cell.slots["n"][column].device.gate for column in cell.columns
+              if column in cell.slots["n"] and column in cell.slots["p"]
+              and cell.slots["n"][column].device.gate == cell.slots["p"][column].device.gate}
+    return sorted(shared & contacted["n"] & contacted["p"])
 
 
 class Router:
-    def __init__(self, cell, frame):
+    def __init__(self, cell, frame, bridged=frozenset()):
         self.cell = cell
         self.frame = frame
+        self.bridged = frozenset(bridged)
         rules = cell.rules
         self.space = rules["M1.b"]
         self.pad_space = 2 * cell.pad + rules["Gat.b"]
-        self.split = {}                 # column -> (n gate net, p gate net)
+        self.split = {}                 # column -> (n gate trunk, p gate trunk)
         nets = {}
 
-        def net(name):
-            return nets.setdefault(name, Net(name, pin=name in cell.signals))
+        def net(base, row="n"):
+            name = part_name(base, row, self.bridged)
+            return nets.setdefault(name, Net(name, base, pin=base in cell.signals))
 
         for terminal in frame.terminals:
             if terminal.contacted and terminal.net != SUPPLY[terminal.row]:
-                net(terminal.net).stubs[terminal.row].append(terminal.x)
+                net(terminal.net, terminal.row).stubs[terminal.row].append(terminal.x)
         for column in cell.columns:
             gates = {row: slot.device.gate for row in ROWS if (slot := cell.slots[row].get(column))}
-            for name in set(gates.values()):
-                net(name).pads.append((column, frame.columns[column]))
+            trunks = {part_name(gate, row, self.bridged): row for row, gate in gates.items()}
+            for row in trunks.values():
+                net(gates[row], row).pads.append((column, frame.columns[column]))
             if len(set(gates.values())) == 2:
-                self.split[column] = (gates["n"], gates["p"])
+                self.split[column] = tuple(part_name(gates[row], row, self.bridged) for row in ROWS)
         for name in cell.signals:
             net(name)
         self.nets = nets
@@ -390,30 +415,32 @@ class Router:
                         closed.append((net.name, min(low, high) - self.cell.strap, max(low, high) + self.cell.strap))
         return closed
 
-    def pin_options(self, net):
-        """Usable via sites of a pin as (x, growth of a short trunk), nearest to its own terminals first."""
+    def pin_options(self, base):
+        """Usable via sites of a pin as (trunk, x, growth of a short trunk), nearest to its own terminals first."""
         cell = self.cell
         pitch = cell.template["tracks"]["metal2"]["pitch"]
         offset = cell.template["tracks"]["metal2"]["offset"]
-        own = [x for row in ROWS for x in net.stubs[row]] + [x for _, x in net.pads]
+        parts = [net for net in self.nets.values() if net.base == base]
+        own = [x for net in parts for row in ROWS for x in net.stubs[row]] + [x for net in parts for _, x in net.pads]
         if not own:
-            raise DrawError(f"{cell.circuit.name}: pin {net.name} has no terminal")
+            raise DrawError(f"{cell.circuit.name}: pin {base} has no terminal")
         first = math.floor((min(own) - offset) / pitch) - PIN_REACH
         last = math.ceil((max(own) - offset) / pitch) + PIN_REACH
         edge = self.space / 2
-        closed = [(left, right) for name, left, right in self.through() if name != net.name]
+        closed = [(left, right) for name, left, right in self.through() if self.nets[name].base != base]
         options = []
         for index in range(first, last + 1):
             x = round(offset + index * pitch, 3)
-            for grow in ("both", "left", "right"):
-                low, high = self.extent(net, x, grow)
-                if low < edge - 1e-9 or high > self.frame.width - edge + 1e-9:
-                    continue
-                if any(low - self.space < right - 1e-9 and high + self.space > left + 1e-9 for left, right in closed):
-                    continue
-                options.append((min(abs(x - other) for other in own), x, grow))
-                break
-        return [(x, grow) for _, x, grow in sorted(options)]
+            for net in parts:
+                for grow in ("both", "left", "right"):
+                    low, high = self.extent(net, x, grow)
+                    if low < edge - 1e-9 or high > self.frame.width - edge + 1e-9:
+                        continue
+                    if any(low - self.space < right - 1e-9 and high + self.space > left + 1e-9 for left, right in closed):
+                        continue
+                    options.append((min(abs(x - other) for other in own), x, grow, net.name))
+                    break
+        return [(name, x, grow) for _, x, grow, name in sorted(options)]
 
     def constraints(self, spans):
         """Pairwise rules on track indices: a function of (track of a, track of b) for each pair of nets."""
@@ -425,6 +452,8 @@ class Router:
             return first[0] - gap < second[1] - 1e-9 and first[1] + gap > second[0] + 1e-9
 
         for a, b in itertools.combinations(names, 2):
+            if self.nets[a].base == self.nets[b].base:
+                continue
             checks = []
             if overlaps(spans[a], spans[b], self.space):
                 checks.append(lambda ta, tb: ta != tb)
@@ -482,37 +511,36 @@ class Router:
         """Pairs of nets that no two tracks can serve, as each one's trunk passes the other's stub."""
         rules = self.constraints(spans)
         tracks = range(len(self.tracks))
-        return [pair for pair, checks in sorted(rules.items())
+        return [(self.nets[a].base, self.nets[b].base) for (a, b), checks in sorted(rules.items())
                 if not any(all(check(ta, tb) for check in checks) for ta in tracks for tb in tracks)]
 
     def route(self):
         """A Route, or the pins that could get no distinct Metal2 track."""
         if not self.tracks:
             return None, []
-        pins = [net for net in self.nets.values() if net.pin]
-        options = {net.name: self.pin_options(net) for net in pins}
-        starved = unmatched({name: [x for x, _ in found] for name, found in options.items()})
+        ordered = sorted({net.base for net in self.nets.values() if net.pin})
+        options = {base: self.pin_options(base) for base in ordered}
+        starved = unmatched({base: [x for _, x, _ in found] for base, found in options.items()})
         if starved:
             return None, starved
-        ordered = sorted(pins, key=lambda net: net.name)
         matched = False
         tried = None
-        choices = itertools.product(*(options[net.name] for net in ordered))
+        choices = itertools.product(*(options[base] for base in ordered))
         for choice in itertools.islice(choices, CHOICES):
-            if len({x for x, _ in choice}) < len(choice):
+            if len({x for _, x, _ in choice}) < len(choice):
                 continue
             matched = True
-            chosen = dict(zip((net.name for net in ordered), choice))
+            chosen = {name: (x, grow) for name, x, grow in choice}
             spans = {name: self.extent(net, *chosen.get(name, (None, "both"))) for name, net in self.nets.items()}
             tried = tried or spans
             track = self.assign(spans)
             if track is not None:
                 for name, net in self.nets.items():
                     net.lo, net.hi = spans[name]
-                sites = {name: (x, self.tracks[track[name]]) for name, (x, _) in chosen.items()}
-                return Route(self.tracks, track, sites, self.nets), []
+                sites = {self.nets[name].base: (x, self.tracks[track[name]]) for name, (x, _) in chosen.items()}
+                return Route(self.tracks, track, sites, self.nets, self.bridged), []
         if not matched:
-            return None, [net.name for net in ordered]
+            return None, ordered
         self.crossed = self.crossings(tried)
         return None, []
 
@@ -619,15 +647,18 @@ def draw_poly(canvas, cell, frame, route):
             canvas.rect(GATPOLY, x - line, ends["n", column], x + line, ends["p", column])
         else:
             for row, net in gates.items():
-                y = route.tracks[route.track[net]]
+                y = route.y(net, row)
                 if row == "n":
                     canvas.rect(GATPOLY, x - line, ends["n", column], x + line, y)
                 else:
                     canvas.rect(GATPOLY, x - line, y, x + line, ends["p", column])
-        for net in set(gates.values()):
-            y = route.tracks[route.track[net]]
+        pads = sorted({route.y(net, row) for row, net in gates.items()})
+        for y in pads:
             canvas.rect(GATPOLY, x - cell.pad, y - cell.pad, x + cell.pad, y + cell.pad)
             canvas.rect(CONT, x - half, y - half, x + half, y + half)
+        # The two pads of a bridged net on one gate are one net, so a gap under the poly space is filled.
+        if len(pads) == 2 and gates["n"] == gates["p"] and pads[1] - pads[0] < 2 * cell.pad + rules["Gat.b"] - 1e-9:
+            canvas.rect(GATPOLY, x - cell.pad, pads[0], x + cell.pad, pads[1])
 
     # Bridge pads of one net that sit closer than the poly space.
     for net in route.nets.values():
@@ -652,7 +683,7 @@ def draw_metal(canvas, cell, frame, route):
             else:
                 top = cell.height
         else:
-            y = route.tracks[route.track[terminal.net]]
+            y = route.y(terminal.net, terminal.row)
             if terminal.row == "n":
                 top = max(top, y + cell.trunk / 2)
             else:
@@ -679,22 +710,43 @@ class Drawing:
 
 
 def plan(circuit, slots, template, rules):
-    """The narrowest frame that routes; a starved pin pushes its gate column onto the next Metal2 track."""
+    """The narrowest frame that routes; a starved pin pushes its gate column onto the next Metal2 track.
+
+    Nets are bridged through their own gate only where no frame routes without, fewest bridges first.
+    """
     cell = Cell(circuit, slots, template, rules)
-    pitch = template["tracks"]["metal2"]["pitch"]
-    offset = template["tracks"]["metal2"]["offset"]
+    candidates = bridges(cell)
     found = []
     crossed = set()
+    for count in range(len(candidates) + 1):
+        for bridged in itertools.combinations(candidates, count):
+            found += frames(cell, frozenset(bridged), crossed)
+        if found:
+            break
+    if not found:
+        why = "; ".join(f"{a} and {b} cross" for a, b in sorted(crossed))
+        raise DrawError(f"{circuit.name}: no Metal1 routing found between the rows for this placement"
+                        + (f" ({why}: one layer can't connect both)" if why else ""))
+    _, relaxed, _, _, frame, route = min(found, key=lambda item: item[:4])
+    cell.relaxed = relaxed
+    return cell, frame, route
+
+
+def frames(cell, bridged, crossed):
+    """(width, relaxed, extra sites, bridges, frame, route) of every frame that routes with these bridges."""
+    pitch = cell.template["tracks"]["metal2"]["pitch"]
+    offset = cell.template["tracks"]["metal2"]["offset"]
+    found = []
     for relaxed in (False, True):
         for extra in (0, 1):
             forced = {}
             for _ in range(PASSES):
                 frame = cell.frame(forced, relaxed, extra)
-                router = Router(cell, frame)
+                router = Router(cell, frame, bridged)
                 route, starved = router.route()
                 crossed.update(router.crossed)
                 if route is not None:
-                    found.append((frame.width, relaxed, extra, frame, route))
+                    found.append((frame.width, relaxed, extra, sorted(bridged), frame, route))
                     break
                 columns = [column for column in cell.columns for name in starved[-1:]
                            if any(slot.device.gate == name for row in ROWS if (slot := cell.slots[row].get(column)))]
@@ -703,13 +755,7 @@ def plan(circuit, slots, template, rules):
                 column = columns[-1]
                 x = frame.columns[column]
                 forced[column] = round(offset + (math.floor((x - offset) / pitch + 1e-6) + 1) * pitch, 3)
-    if not found:
-        why = "; ".join(f"{a} and {b} cross" for a, b in sorted(crossed))
-        raise DrawError(f"{circuit.name}: no Metal1 routing found between the rows for this placement"
-                        + (f" ({why}: one layer can't connect both)" if why else ""))
-    _, relaxed, _, frame, route = min(found, key=lambda item: item[:3])
-    cell.relaxed = relaxed
-    return cell, frame, route
+    return found
 
 
 def draw_circuit(circuit, slots, target, template=None, rules=None):

@@ -1,6 +1,6 @@
 # yardsizer
 
-yardsizer sizes and lays out Null Convention Logic threshold gates with hysteresis as standard cells for IHP SG13G2, and proves them after extraction. Each cell starts as an entry in tech/cells.toml (gate, style, device sizes, placement). From it we write the transistor schematic, let lclayout place the devices, draw and route the layout from that placement, finish it with ties, wells and pin labels, and write the LEF abstract and the Verilog model. The gate functions come from Table 1 of the NCL paper (Implementation of Semi-Static and Differential Null Convention Logic Gates Using CNTFET Technology), and the semi-static style from its Section 2.
+yardsizer sizes and lays out Null Convention Logic threshold gates with hysteresis as standard cells for IHP SG13G2, and proves them after extraction. Each cell starts as an entry in tech/cells.toml (gate, style, device sizes, placement). From it we write the transistor schematic, let lclayout place the devices, draw and route the layout from that placement, finish it with ties, wells and pin labels, and write the LEF abstract and the Verilog model. The gate functions come from Table 1 of the NCL paper (Implementation of Semi-Static and Differential Null Convention Logic Gates Using CNTFET Technology), and the semi-static and differential styles from its Section 2.
 
 ## Set-up
 
@@ -41,10 +41,25 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 |---|---|---|---|---|
 | ys_th22_1 | semi-static TH22, set AB, keeper NMOS 0.30/0.58 um | lclayout | 3.36 | 16.93 |
 | ys_th23w2_1 | semi-static TH23w2, set A + BC, keeper NMOS 0.15/0.58 um | lclayout | 4.32 | 21.77 |
+| ys_th22d_1 | differential TH22, set AB, reset A_N B_N, outputs Z and Z_N | lclayout | 4.32 | 21.77 |
 | ys_inv_1 | inverter | lclayout | 1.44 | 7.26 |
 | ys_tap_1 | ties only | none | 0.48 | 2.42 |
 
-ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, at the commit that added ys_th23w2_1. Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins.
+ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, at the commit that added ys_th23w2_1. The width and area of ys_th22d_1 come from the build and sign-off run at the commit that added it. Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins.
+
+### Differential TH22
+
+ys_th22d_1 holds its state in a pair of cross-coupled inverters between Z and Z_N. The set network (A and B in series, 1.00 um NMOS) pulls Z_N low, and the reset network (A_N and B_N in series, 1.00 um NMOS) pulls Z low. Every input comes with its complement, so the two networks are never on together, and signoff's logic check drives it with `legal = "(A ^ A_N) & (B ^ B_N)"`. Its Verilog model takes all four inputs and gives x where both networks would be on.
+
+| pin | direction | function |
+|---|---|---|
+| A, B | input | true rails, set when both are high |
+| A_N, B_N | input | complement rails, reset when both are high |
+| Z | output | stored state |
+| Z_N | output | complement of Z |
+| VDD, VSS | supply | |
+
+The networks must overcome the pair's PMOS, which is hardest cold and at skewed process. The sizes come from a pre-layout probe (tests/cases/th22d_contention_probe.py) at tt, fs and sf, 1.08 V, -40 C. Two-high stacks at the 0.30 um starting width never set the cell at tt or sf, and tech/cells.toml gives the margins of the chosen sizes. A rising output is driven by a 0.30 um PMOS of the pair alone. On the extracted cell at tt, 1.2 V and 25 C with 5 fF on each output, Z rises about 200 ps after the second input and falls about 50 ps after it (tests/test_extracted.py runs tests/cases/th22d_transient.sp).
 
 ## Layout
 
@@ -57,7 +72,7 @@ draw.py draws and routes every cell from its schematic and that placement. There
 - its 0.26 um pin pads can't hold a Via1 with the V1.c1 enclosure;
 - on a 1.0 um keeper gate its own LVS failed.
 
-draw.py places the gate columns at the kit's least spacings and draws each device at the schematic's W and L. A device narrower than a contact's Activ gets a dogbone diffusion, and the wider Activ steps back Gat.d from a narrower gate. Every diffusion position gets as many contacts as fit. Nets between the rows are routed on Metal1 alone, each as one horizontal trunk on a channel track with straps from the contacts, and each signal pin holds a Via1 on its own Metal2 track (x = 0.48k um). When a pin can't reach a free track, its gate column moves onto the next one. The pin check (yardsizer/layout/pins.py) runs in every build and fails it when a pin can't hold such a via. A device wider than one finger of the template (1.56 um NMOS, 1.90 um PMOS) is split into equal parallel fingers.
+draw.py places the gate columns at the kit's least spacings and draws each device at the schematic's W and L. A device narrower than a contact's Activ gets a dogbone diffusion, and the wider Activ steps back Gat.d from a narrower gate. Every diffusion position gets as many contacts as fit. Nets between the rows are routed on Metal1 alone, each as one horizontal trunk on a channel track with straps from the contacts, and each signal pin holds a Via1 on its own Metal2 track (x = 0.48k um). When a pin can't reach a free track, its gate column moves onto the next one. Where one trunk a net can't route, because a net joins the two rows between the contacts of another, a net whose own gate runs through both rows takes two trunks instead, one for each row's contacts, joined through that gate's poly. ys_th22d_1 needs this: Z's contacts meet in the middle of the cell, while Z_N runs from its left end to its right. The drawing tries the fewest such bridges first, so cells that route without one are drawn as before. The pin check (yardsizer/layout/pins.py) runs in every build and fails it when a pin can't hold such a via. A device wider than one finger of the template (1.56 um NMOS, 1.90 um PMOS) is split into equal parallel fingers.
 
 Where lclayout can't place a cell, draw.py finds its own order (an Euler path through each row, with a break where none exists), and the cell table says `placement = "euler"` with the reason.
 
