@@ -59,7 +59,7 @@ ys_th22d_1 holds its state in a pair of cross-coupled inverters between Z and Z_
 | Z_N | output | complement of Z |
 | VDD, VSS | supply | |
 
-The networks must overcome the pair's PMOS, which is hardest cold and at skewed process. The sizes come from a pre-layout probe (tests/cases/th22d_contention_probe.py) at tt, fs and sf, 1.08 V, -40 C. Two-high stacks at the 0.30 um starting width never set the cell at tt or sf, and tech/cells.toml gives the margins of the chosen sizes. A rising output is driven by a 0.30 um PMOS of the pair alone. On the extracted cell at tt, 1.2 V and 25 C with 5 fF on each output, Z rises about 200 ps after the second input and falls about 50 ps after it (tests/test_extracted.py runs tests/cases/th22d_transient.sp).
+The networks must overcome the pair's PMOS, which is hardest cold and at skewed process. The sizes come from a pre-layout probe (tests/cases/th22d_contention_probe.py) at tt, fs and sf, 1.08 V, -40 C. Two-high stacks at the 0.30 um starting width never set the cell at tt or sf, and tech/cells.toml gives the margins of the chosen sizes. A rising output is driven by a 0.30 um PMOS of the pair alone, so it is about four times slower than a falling one. On the extracted cell at tt, 1.2 V and 25 C with 5 fF on each output, Z_N falls 48 to 51 ps and Z rises 202 to 204 ps after the second input rises, and Z falls 46 to 48 ps and Z_N rises 205 to 208 ps after the second input falls. These come from tests/cases/th22d_transient.sp (run by tests/test_extracted.py) on the extraction of the clean-clone CI run at the commit that added the cell.
 
 ## Layout
 
