@@ -159,7 +159,9 @@ def test_chosen_sizes_win_at_sf(tmp_path):
 def test_starting_stacks_lose_at_sf(tmp_path):
     sf = [corner for corner in probe.CORNERS if corner[0] == "sf"]
     _, faults = probe.probe(probe.with_stacks(SIZES, probe.LEAST_STACK), sf, tmp_path / "runs")
+    # Z never rises, so the set delay has no crossing to measure
     assert faults and all(fault.startswith("sf: ") for fault in faults)
+    assert any("set_delay_b" in fault and "out of interval" in fault for fault in faults), faults
 
 
 # SECOND OPINION

@@ -38,6 +38,20 @@ def size_faults(entry, devices, least_widths=None, kit=None):
     return faults
 
 
+# NETLISTS
+def netlists(cell, entry, folder):
+    """The cell's schematic and a lone copy of the inverter that its fights are judged against."""
+    nmos, pmos = cell.INVERTER_SIZES
+    inverter = {"style": "static", "function": "inverter", "output_nmos": entry[nmos], "output_pmos": entry[pmos]}
+    try:
+        schematic = styles.spice(styles.schematic(cell.CELL, entry))
+        lone = styles.spice(styles.schematic(cell.INVERTER, inverter))
+    except (KeyError, ValueError) as error:
+        raise ProbeError(f"no schematic of {cell.CELL} from these sizes: {error}") from None
+    (folder / f"{cell.CELL}.spice").write_text(schematic)
+    (folder / f"{cell.INVERTER}.spice").write_text(lone)
+
+
 # NGSPICE RUN
 def read_figures(output, names):
     try:
@@ -66,6 +80,15 @@ def run_deck(deck, folder, values, names):
     except ngspice.RunError as error:
         raise ProbeError(str(error)) from None
     return read_figures(output, names)
+
+
+def run_corner(cell, folder, entry, section, supply, temperature):
+    """One corner of a probe module: its netlists and deck in folder, and the figures it prints."""
+    folder.mkdir(parents=True)
+    netlists(cell, entry, folder)
+    values = {"cell": cell.CELL, "inverter": cell.INVERTER, "corner": section, "supply": supply, "half": supply / 2,
+              "temp": temperature}
+    return run_deck(cell.DECK, folder, values, cell.FIGURES)
 
 
 # JUDGING

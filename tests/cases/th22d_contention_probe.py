@@ -3,15 +3,15 @@ from pathlib import Path
 
 import contention
 from contention import ProbeError
-from yardsizer import styles
 
 DECK = Path(__file__).resolve().parent / "th22d_contention_probe.sp"
 CELL = "ys_th22d_1"
 INVERTER = "ys_th22d_1_pair"
+INVERTER_SIZES = ("cross_nmos", "cross_pmos")   # the inverter that the fights are judged against
 
 DEVICES = ["set_nmos", "reset_nmos", "cross_nmos", "cross_pmos"]
 STACKS = ("set_nmos", "reset_nmos")
-LEAST_STACK = 0.30          # a stack device under this lost to the pair in the plan's TH23w2d probe
+LEAST_STACK = 0.30          # stacks start here; at 0.15 um a three-high TH23w2d reset stack lost to the pair
 
 CORNERS = [
     ("tt", "mos_tt", 1.08, -40),
@@ -56,15 +56,7 @@ def with_stacks(entry, width):
 
 
 def netlists(entry, folder):
-    inverter = {"style": "static", "function": "inverter",
-                "output_nmos": entry["cross_nmos"], "output_pmos": entry["cross_pmos"]}
-    try:
-        cell = styles.spice(styles.schematic(CELL, entry))
-        pair = styles.spice(styles.schematic(INVERTER, inverter))
-    except (KeyError, ValueError) as error:
-        raise ProbeError(f"no schematic of {CELL} from these sizes: {error}") from None
-    (folder / f"{CELL}.spice").write_text(cell)
-    (folder / f"{INVERTER}.spice").write_text(pair)
+    contention.netlists(sys.modules[__name__], entry, folder)
 
 
 # NGSPICE RUN
@@ -77,11 +69,7 @@ def deck_text(values):
 
 
 def run_corner(folder, entry, section, supply, temperature):
-    folder.mkdir(parents=True)
-    netlists(entry, folder)
-    values = {"cell": CELL, "inverter": INVERTER, "corner": section, "supply": supply, "half": supply / 2,
-              "temp": temperature}
-    return contention.run_deck(DECK, folder, values, FIGURES)
+    return contention.run_corner(sys.modules[__name__], folder, entry, section, supply, temperature)
 
 
 # JUDGING

@@ -3,11 +3,11 @@ from pathlib import Path
 
 import contention
 from contention import ProbeError, check_run, least_margin
-from yardsizer import styles
 
 DECK = Path(__file__).resolve().parent / "th23w2_contention_probe.sp"
 CELL = "ys_th23w2_1"
 INVERTER = "ys_th23w2_1_output"
+INVERTER_SIZES = ("output_nmos", "output_pmos")   # the inverter that the fights are judged against
 
 DEVICES = ["set_nmos", "reset_pmos", "output_nmos", "output_pmos", "keeper_nmos", "keeper_pmos"]
 
@@ -49,19 +49,7 @@ def size_faults(entry, kit=None):
 
 
 def netlists(entry, folder):
-    inverter = {
-        "style": "static",
-        "function": "inverter",
-        "output_nmos": entry["output_nmos"],
-        "output_pmos": entry["output_pmos"],
-    }
-    try:
-        cell = styles.spice(styles.schematic(CELL, entry))
-        output = styles.spice(styles.schematic(INVERTER, inverter))
-    except (KeyError, ValueError) as error:
-        raise ProbeError(f"no schematic of {CELL} from these sizes: {error}") from None
-    (folder / f"{CELL}.spice").write_text(cell)
-    (folder / f"{INVERTER}.spice").write_text(output)
+    contention.netlists(sys.modules[__name__], entry, folder)
 
 
 # NGSPICE RUN
@@ -74,17 +62,7 @@ def deck_text(values):
 
 
 def run_corner(folder, entry, section, supply, temperature):
-    folder.mkdir(parents=True)
-    netlists(entry, folder)
-    values = {
-        "cell": CELL,
-        "inverter": INVERTER,
-        "corner": section,
-        "supply": supply,
-        "half": supply / 2,
-        "temp": temperature,
-    }
-    return contention.run_deck(DECK, folder, values, FIGURES)
+    return contention.run_corner(sys.modules[__name__], folder, entry, section, supply, temperature)
 
 
 # JUDGING

@@ -45,7 +45,7 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 | ys_inv_1 | inverter | lclayout | 1.44 | 7.26 |
 | ys_tap_1 | ties only | none | 0.48 | 2.42 |
 
-ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, at the commit that added ys_th23w2_1. The width and area of ys_th22d_1 come from the build and sign-off run at the commit that added it. Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins.
+ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c. Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins.
 
 ### Differential TH22
 
@@ -59,7 +59,7 @@ ys_th22d_1 holds its state in a pair of cross-coupled inverters between Z and Z_
 | Z_N | output | complement of Z |
 | VDD, VSS | supply | |
 
-The networks must overcome the pair's PMOS, which is hardest cold and at skewed process. The sizes come from a pre-layout probe (tests/cases/th22d_contention_probe.py) at tt, fs and sf, 1.08 V, -40 C. Two-high stacks at the 0.30 um starting width never set the cell at tt or sf, and tech/cells.toml gives the margins of the chosen sizes. A rising output is driven by a 0.30 um PMOS of the pair alone, so it is about four times slower than a falling one. On the extracted cell at tt, 1.2 V and 25 C with 5 fF on each output, Z_N falls 48 to 51 ps and Z rises 202 to 204 ps after the second input rises, and Z falls 46 to 48 ps and Z_N rises 205 to 208 ps after the second input falls. These come from tests/cases/th22d_transient.sp (run by tests/test_extracted.py) on the extraction of the clean-clone CI run at the commit that added the cell.
+The networks must overcome the pair's PMOS, which is hardest cold and at skewed process. The sizes come from a pre-layout probe (tests/cases/th22d_contention_probe.py) at tt, fs and sf, 1.08 V, -40 C. Two-high stacks at the 0.30 um starting width never set the cell at tt or sf, and tech/cells.toml gives the margins of the chosen sizes. A rising output is driven by a 0.30 um PMOS of the pair alone, so it is about four times slower than a falling one. On the extracted cell at tt, 1.2 V and 25 C with 5 fF on each output, Z_N falls 48 to 51 ps and Z rises 202 to 204 ps after the second input rises, and Z falls 46 to 48 ps and Z_N rises 205 to 208 ps after the second input falls. These come from tests/cases/th22d_transient.sp (run by tests/test_extracted.py) on the extraction of the clean-clone CI run at commit b462a8c.
 
 ## Layout
 
@@ -78,7 +78,7 @@ Where lclayout can't place a cell, draw.py finds its own order (an Euler path th
 
 ### Generality run
 
-tech/generality.toml holds gates that are not library cells, drawn by the same path. `make generality` runs `signoff run signoff/generality.toml --only drc,lvs` on them. In the run at the commit that added it:
+tech/generality.toml holds gates that are not library cells, drawn by the same path. `make generality` runs `signoff run signoff/generality.toml --only drc,lvs` on them. In the clean-clone CI run at commit b462a8c:
 
 | cell | placement | result |
 |---|---|---|
@@ -89,7 +89,7 @@ tech/generality.toml holds gates that are not library cells, drawn by the same p
 | ys_th23_g (TH23) | lclayout | not drawn |
 | ys_thand0_g (THand0) | lclayout | not drawn |
 
-TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y and ns1 interleave, and one Metal1 layer between the rows can't connect both. Both stay listed in signoff/pending. The generality build runs with `--keep-going`, which leaves such a cell's layout, LEF and Verilog out of build/generality but keeps the schematic just written from the table, because signoff's LVS of each cell reads the schematics of the whole set.
+TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y and ns1 interleave, and one Metal1 layer between the rows can't connect both. Bridging a net through its own gate, which draws ys_th22d_1, doesn't route them either. Both stay listed in signoff/pending. The generality build runs with `--keep-going`, which leaves such a cell's layout, LEF and Verilog out of build/generality but keeps the schematic just written from the table, because signoff's LVS of each cell reads the schematics of the whole set.
 
 ## Layout of the repository
 
