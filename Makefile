@@ -10,9 +10,9 @@ PACKAGES = $$($(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproje
 # sources, so a copy of the tree (a fault's copy, say) runs its own.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv build views place placements generality block block-picture signoff test clean
+.PHONY: all venv build views place placements generality characterise block block-picture signoff test clean
 
-all: build block signoff
+all: build characterise block signoff
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,9 +25,17 @@ venv: $(STAMP)
 build: $(STAMP)
 	$(YARDSIZER) build
 
-# copy the built schematics, LEF, Verilog and lclayout tech file over the committed ones
+# copy the built Liberty, then the schematics, LEF, Verilog (with delays from that Liberty) and lclayout
+# tech file over the committed ones
 views: build
 	$(YARDSIZER) views
+
+# Liberty of every cell at each corner of the locked limits: ngspice on the netlists that signoff extract
+# writes, one thread a run, WORKERS runs at once
+WORKERS ?= 2
+characterise: build
+	signoff extract signoff/yardsizer.toml
+	$(YARDSIZER) characterise --workers $(WORKERS)
 
 place: $(STAMP)
 	$(YARDSIZER) place $(CELL)

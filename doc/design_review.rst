@@ -10,8 +10,9 @@ second review after the first cells were built, and it was changed for every
 finding of both reviews.
 
 The present work takes the first cells (ys_th22_1, ys_inv_1, ys_tap_1 and
-ys_th23w2_1) through layout and signoff. It covers DR3, DR6, DR13, DR15, DR16,
-DR18 and DR20, and DR17 for the present cells. Parts of DR9 and DR19 are
+ys_th23w2_1) through layout and signoff, and characterises the cells with
+logic. It covers DR3, DR4, DR6, DR8, DR13, DR15, DR16, DR18 and DR20, and DR17
+for the present cells. Parts of DR9 and DR19 are
 covered, and the status column names what is left of each. Every other finding waits
 for a later part of the work, which the status column names.
 
@@ -71,7 +72,8 @@ Cells, flow and studies
        middle grid point, and the grid runs in that state only. The time step
        follows the input slew.
      - Step times printed by .ci/run.
-     - waits for characterisation
+     - covered: the characterise step of CI (four cells, two corners, 25
+       points, 216 runs on two workers) is named with its time in the README
    * - DR5
      - The pre-layout fault runs the keeper loop in a patched copy and in a
        clean tree, which takes 22 min or more at 66 points. The CI budget had
@@ -104,7 +106,9 @@ Cells, flow and studies
      - Z_N carries ``state_function : "!IQ"``, and the statetable rows use one
        internal node.
      - Pytest on the Liberty writer, and signoff logic on ys_th22d_1.
-     - waits for the differential cell's Liberty
+     - covered: tests/test_characterise.py reads every statetable back
+       through the reference model, and signoff's logic, liberty and arcs
+       pass on ys_th22d_1
    * - DR9
      - A contacted gate needs 0.51 um, more than a 0.48 um column, so
        lclayout drops contacts. At 0.96 um it contacts L up to 0.58 um and

@@ -137,12 +137,29 @@ def test_views_copies_nothing_after_a_failed_build(good, tmp_path):
 def test_views_copies_every_view_after_a_good_build(good, tmp_path):
     root = tmp_path / "tree"
     shutil.copytree(good, root, symlinks=True)
+    # The committed Liberty stands in for a characterisation, which this test does not run
+    shutil.copytree(root / "lib", root / "build" / "lib")
     (root / "lef" / "ys_inv_1.lef").write_text("stale\n")
+    (root / "lib" / "ys_typ_1p20V_25C.lib").write_text("stale\n")
 
     result = run(root, "views")
 
     assert result.returncode == 0, result.stderr
     assert (root / "lef" / "ys_inv_1.lef").read_text() == (root / "build" / "lef" / "ys_inv_1.lef").read_text()
+    assert (root / "lib" / "ys_typ_1p20V_25C.lib").read_text() == (root / "build" / "lib" / "ys_typ_1p20V_25C.lib").read_text()
+    assert "specify" in (root / "verilog" / "ys_inv_1.v").read_text()
+
+
+def test_views_without_a_characterisation_copies_nothing(good, tmp_path):
+    root = tmp_path / "tree"
+    shutil.copytree(good, root, symlinks=True)
+    (root / "lef" / "ys_inv_1.lef").write_text("stale\n")
+
+    result = run(root, "views")
+
+    assert result.returncode == 1
+    assert "build/lib/ys_typ_1p20V_25C.lib is missing" in result.stderr
+    assert (root / "lef" / "ys_inv_1.lef").read_text() == "stale\n"
 
 
 # GARBLED CASES FAIL
@@ -207,7 +224,7 @@ def test_crash_in_a_cell_leaves_no_view_and_no_stage(good, tmp_path, monkeypatch
     out = tmp_path / "build"
     shutil.copytree(good / "build", out)
 
-    def crash(name, entry, stage, kit_template, kit_rules):
+    def crash(name, entry, stage, kit_template, kit_rules, typical=None):
         (stage / "cells").mkdir(parents=True)
         (stage / "cells" / f"{name}.spice").write_text("* half a build\n")
         raise KeyError("planted")

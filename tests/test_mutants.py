@@ -14,7 +14,7 @@ MUTANTS = sorted((ROOT / "tests" / "mutants").glob("*.patch"))
 PENDING = ROOT / "signoff" / "pending"
 UNIT_TESTS = ["tests/test_template.py", "tests/test_gates.py", "tests/test_cells.py", "tests/test_styles.py",
               "tests/test_draw.py", "tests/test_layout.py", "tests/test_pins.py", "tests/test_verilog.py",
-              "tests/test_coverage.py", "tests/test_block.py"]
+              "tests/test_coverage.py", "tests/test_block.py", "tests/test_characterise.py"]
 # the build's own error path is tested through the command
 COMMAND_TESTS = {"yardsizer/cli.py": ["tests/test_bad_inputs.py"]}
 WORKERS = min(4, os.cpu_count() or 1)

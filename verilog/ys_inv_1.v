@@ -8,5 +8,10 @@ module ys_inv_1 (A, Y);
   output Y;
 
   assign Y = ~A;
+
+  // DELAYS: the middle entries of the typical Liberty (typ_1p20V_25C): input slew 0.3294 ns, load 0.0648 pF
+  specify
+    (A => Y) = (0.332, 0.301);
+  endspecify
 endmodule
 `endcelldefine

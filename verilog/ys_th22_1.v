@@ -25,5 +25,11 @@ module ys_th22_1 (A, B, Z);
   output Z;
 
   ys_th22_1_table state (Z, A, B);
+
+  // DELAYS: the middle entries of the typical Liberty (typ_1p20V_25C): input slew 0.3294 ns, load 0.0648 pF
+  specify
+    (A => Z) = (0.434, 0.496);
+    (B => Z) = (0.453, 0.524);
+  endspecify
 endmodule
 `endcelldefine

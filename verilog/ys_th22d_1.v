@@ -41,5 +41,17 @@ module ys_th22d_1 (A, A_N, B, B_N, Z, Z_N);
 
   ys_th22d_1_table state (Z, A, A_N, B, B_N);
   not complement (Z_N, Z);
+
+  // DELAYS: the middle entries of the typical Liberty (typ_1p20V_25C): input slew 0.3294 ns, load 0.0648 pF
+  specify
+    (A => Z) = (1.368, 0.376);
+    (A_N => Z) = (1.368, 0.376);
+    (B => Z) = (1.383, 0.387);
+    (B_N => Z) = (1.383, 0.387);
+    (A => Z_N) = (1.371, 0.379);
+    (A_N => Z_N) = (1.371, 0.379);
+    (B => Z_N) = (1.386, 0.389);
+    (B_N => Z_N) = (1.386, 0.389);
+  endspecify
 endmodule
 `endcelldefine

@@ -30,5 +30,12 @@ module ys_th23w2_1 (A, B, C, Z);
   output Z;
 
   ys_th23w2_1_table state (Z, A, B, C);
+
+  // DELAYS: the middle entries of the typical Liberty (typ_1p20V_25C): input slew 0.3294 ns, load 0.0648 pF
+  specify
+    (A => Z) = (0.403, 0.496);
+    (B => Z) = (0.442, 0.511);
+    (C => Z) = (0.461, 0.526);
+  endspecify
 endmodule
 `endcelldefine

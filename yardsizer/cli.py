@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from yardsizer import block, cells, coverage, lef, rules, styles, template, verilog
+from yardsizer.characterise import liberty, run as characterisation
 from yardsizer.errors import InputError, shown
 from yardsizer.layout import draw, lctech, pins, post
 
@@ -21,6 +22,11 @@ PLACEMENTS = ROOT / "tech" / "placement"
 LCLAYOUT_ENV = {**os.environ, "PYTHONHASHSEED": "0"}
 STEADY = ["setarch", platform.machine(), "--addr-no-randomize"]
 PLACED_BY = "yardsizer place {cell} (lclayout 0.0.18 with build/tech/lclayout_tech.py)"
+
+# THE TYPICAL LIBERTY, WHOSE MIDDLE ENTRIES ARE THE VERILOG MODELS' DELAYS
+TYPICAL = "typ_1p20V_25C"
+LIBERTY = "lib/ys_{corner}.lib"
+MIDDLE = "the middle entries of the typical Liberty ({corner}): input slew {slew} ns, load {load} pF"
 
 # committed view, built view
 VIEWS = [
@@ -152,7 +158,27 @@ def slots_of(name, entry, circuit):
     raise BuildError(f"{name}: unknown placement {how!r}")
 
 
-def draw_views(name, entry, out, kit_template, kit_rules):
+def typical_liberty():
+    """The committed typical Liberty, read; None where there is none yet."""
+    path = ROOT / LIBERTY.format(corner=TYPICAL)
+    if not path.is_file():
+        return None
+    try:
+        return liberty.parse(path.read_text())
+    except liberty.LibertyError as problem:
+        raise BuildError(f"{shown(path)}: {problem}") from None
+
+
+def verilog_delays(name, typical):
+    """Delays of a cell's Verilog model and where they come from, or (None, None) where the Liberty lacks it."""
+    found = liberty.middle_delays(typical, name) if typical is not None else None
+    if found is None:
+        return None, None
+    delays, slew, load = found
+    return delays, MIDDLE.format(corner=TYPICAL, slew=slew, load=load)
+
+
+def draw_views(name, entry, out, kit_template, kit_rules, typical=None):
     circuit = styles.schematic(name, entry, kit_template)
     write(out / "cells" / f"{name}.spice", styles.spice(circuit))
 
@@ -169,12 +195,16 @@ def draw_views(name, entry, out, kit_template, kit_rules):
 
     macro_class = "CORE SPACER" if fill else "CORE"
     write(out / "lef" / f"{name}.lef", lef.macro_lef(final, circuit, kit_template, macro_class))
+    delays, where = verilog_delays(name, typical) if entry["style"] != "no logic" else (None, None)
+    if delays is None and entry["style"] != "no logic":
+        print(f"{name}: its Verilog model has no delays, because {LIBERTY.format(corner=TYPICAL)} does not hold it yet",
+              flush=True)
     if entry["style"] == "semi-static":
-        model = verilog.write_model(name, entry["gate"])
+        model = verilog.write_model(name, entry["gate"], delays=delays, where=where)
     elif entry["style"] == "differential":
-        model = verilog.write_differential(name, entry["gate"])
+        model = verilog.write_differential(name, entry["gate"], delays=delays, where=where)
     elif entry.get("function") == "inverter":
-        model = verilog.write_inverter(name)
+        model = verilog.write_inverter(name, delays=delays, where=where)
     elif fill:
         model = verilog.write_no_logic(name, "Fill cell with rails, NWell and pSD, and no ties or logic.")
     else:
@@ -183,7 +213,7 @@ def draw_views(name, entry, out, kit_template, kit_rules):
     return width, sites
 
 
-def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False):
+def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False, typical=None):
     """Every view of one cell, written to a staging folder and moved into out once all are there.
 
     A cell that fails loses every view in out. With keep_schematic, the schematic that this build
@@ -192,7 +222,7 @@ def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False):
     stage = out / STAGE / name
     shutil.rmtree(stage, ignore_errors=True)
     try:
-        width, sites = draw_views(name, entry, stage, kit_template, kit_rules)
+        width, sites = draw_views(name, entry, stage, kit_template, kit_rules, typical)
         staged = view_paths(name, stage)
         missing = [str(path.relative_to(stage)) for path in staged if not path.is_file()]
         if missing:
@@ -251,6 +281,7 @@ def build(names=None, table_path=cells.CELLS_FILE, out=BUILD, keep_going=False):
         kit_rules = rules.load()
         kit_template = template.load_checked(rules=kit_rules)
         problems = entry_problems(names, table, table_path, kit_template)
+        typical = typical_liberty()
     except InputError:
         remove_views(names, out)
         raise
@@ -267,7 +298,8 @@ def build(names=None, table_path=cells.CELLS_FILE, out=BUILD, keep_going=False):
             continue
         start = time.monotonic()
         try:
-            width, sites = build_cell(name, table[name], out, kit_template, kit_rules, keep_schematic=keep_going)
+            width, sites = build_cell(name, table[name], out, kit_template, kit_rules, keep_schematic=keep_going,
+                                      typical=typical)
         except InputError as error:
             if not keep_going:
                 raise BuildError(located(error, name, table_path)) from None
@@ -278,18 +310,64 @@ def build(names=None, table_path=cells.CELLS_FILE, out=BUILD, keep_going=False):
 
 
 def views():
-    """Copy the built views over the committed ones, all of them or none."""
+    """Copy the built views over the committed ones, all of them or none.
+
+    The Liberty files go first, and the cells are built again, so that the Verilog models take their delays
+    from the Liberty being committed.
+    """
     names = list(cells.read())
+    libraries = [(LIBERTY.format(corner=corner.name), "build/" + LIBERTY.format(corner=corner.name))
+                 for corner in characterisation.corners()]
     pairs = [(committed.format(cell=name), built.format(cell=name)) for name in names for committed, built in VIEWS]
     pairs += SHARED_VIEWS
-    missing = [built for _, built in pairs if not (ROOT / built).is_file()]
+    missing = [built for _, built in libraries + pairs if not (ROOT / built).is_file()]
     if missing:
         raise BuildError(f"{missing[0]} is missing ({len(missing)} built views in all), so nothing was copied: "
-                         "run 'yardsizer build' first")
+                         "run 'yardsizer build' and 'yardsizer characterise' first")
+    kept = {committed: (ROOT / committed).read_bytes() if (ROOT / committed).is_file() else None for committed, _ in libraries}
+    for committed, built in libraries:
+        (ROOT / committed).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(ROOT / built, ROOT / committed)
+    try:
+        build()
+    except BaseException:
+        # Put the committed Liberty back, so that a failed build copies nothing
+        for committed, text in kept.items():
+            if text is None:
+                (ROOT / committed).unlink(missing_ok=True)
+            else:
+                (ROOT / committed).write_bytes(text)
+        raise
+    for committed, built in libraries:
+        print(f"{built} -> {committed}")
     for committed, built in pairs:
         (ROOT / committed).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(ROOT / built, ROOT / committed)
         print(f"{built} -> {committed}")
+
+
+def characterise(workers, out):
+    """Liberty of every cell of the table at each corner of the locked limits, into out."""
+    table = cells.load()
+    logic_names = [name for name, entry in table.items() if entry.get("style") != "no logic"]
+    plain = [(name, entry.get("function") == "fill") for name, entry in table.items() if entry.get("style") == "no logic"]
+    sizes = block.macro_sizes([BUILD / "lef" / f"{name}.lef" for name in table])
+    missing = [name for name in table if name not in sizes]
+    if missing:
+        raise BuildError(f"no built LEF of {', '.join(missing)}: run 'yardsizer build' first")
+    areas = {name: round(width * height, 4) for name, (width, height) in sizes.items()}
+    results = characterisation.characterise(logic_names, table, characterisation.corners(), workers=workers)
+    for corner in characterisation.corners():
+        at_corner = [result for result in results if result.corner.name == corner.name]
+        text = liberty.library(f"ys_{corner.name}", corner, at_corner[0].grid, at_corner, plain, areas)
+        path = Path(out) / f"ys_{corner.name}.lib"
+        write(path, text)
+        print(f"wrote {shown(path)}", flush=True)
+    for result in results:
+        choices = ", ".join(f"{pin} {edge}: side {index + 1} of {len(result.picks[pin, edge])}"
+                            for (pin, edge), index in result.chosen.items() if len(result.picks[pin, edge]) > 1)
+        if choices:
+            print(f"{result.name} at {result.corner.name}: slowest side states {choices}")
 
 
 def report_block(out, table_path):
@@ -320,6 +398,10 @@ def main(argv=None):
     place_parser.add_argument("--check", action="store_true", help="compare fresh placements with the stored ones")
     place_parser.add_argument("--workers", type=int, default=min(4, os.cpu_count() or 1))
     commands.add_parser("views", help="copy the built views over the committed ones")
+    characterise_parser = commands.add_parser("characterise", help="Liberty at every corner, from ngspice on the extracted netlists")
+    characterise_parser.add_argument("--workers", type=int, default=characterisation.WORKERS,
+                                     help=f"ngspice runs at once, one thread each (default {characterisation.WORKERS})")
+    characterise_parser.add_argument("--out", default=str(BUILD / "lib"))
     block_parser = commands.add_parser("block", help="netlist and flow settings of the routed block")
     block_parser.add_argument("--table", default=str(cells.CELLS_FILE))
     block_parser.add_argument("--out", default=str(block.OUT))
@@ -339,6 +421,8 @@ def main(argv=None):
                 check_placements(names, table, args.workers)
             else:
                 place(names, table)
+        elif args.command == "characterise":
+            characterise(args.workers, args.out)
         elif args.command == "block" and args.report:
             report_block(Path(args.out), args.table)
         elif args.command == "block":

@@ -10,6 +10,15 @@ def _reference(gate):
     return named_gate(gate) if isinstance(gate, str) else gate
 
 
+def specify(delays, where=None):
+    """A specify block of (input, output, rise, fall) delays in ns; none without delays."""
+    if not delays:
+        return []
+    lines = ["", f"  // DELAYS: {where}" if where else "  // DELAYS", "  specify"]
+    lines += [f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});" for pin, output, rise, fall in delays]
+    return lines + ["  endspecify"]
+
+
 def _row(levels, present, following):
     return f"    {' '.join(str(level) for level in levels)} : {present} : {following};"
 
@@ -29,7 +38,7 @@ def table_rows(gate):
     return rows
 
 
-def write_model(cell_name, gate, output="Z"):
+def write_model(cell_name, gate, output="Z", delays=None, where=None):
     reference = _reference(gate)
     if not isinstance(reference, Gate):
         raise TypeError(f"{cell_name}: expected a Gate or a gate name, got {gate!r}")
@@ -62,6 +71,7 @@ def write_model(cell_name, gate, output="Z"):
         f"  output {output};",
         "",
         f"  {primitive} state ({output}, {pins});",
+        *specify(delays, where),
         "endmodule",
         "`endcelldefine",
     ]
@@ -81,7 +91,7 @@ def differential_rows(gate):
     return rows
 
 
-def write_differential(cell_name, gate):
+def write_differential(cell_name, gate, delays=None, where=None):
     reference = _reference(gate)
     if not isinstance(reference, Gate):
         raise TypeError(f"{cell_name}: expected a Gate or a gate name, got {gate!r}")
@@ -116,13 +126,14 @@ def write_differential(cell_name, gate):
         "",
         f"  {primitive} state (Z, {pins});",
         "  not complement (Z_N, Z);",
+        *specify(delays, where),
         "endmodule",
         "`endcelldefine",
     ]
     return "\n".join(lines) + "\n"
 
 
-def write_inverter(cell_name):
+def write_inverter(cell_name, delays=None, where=None):
     lines = [
         "// Static inverter cell.",
         GENERATED,
@@ -134,6 +145,7 @@ def write_inverter(cell_name):
         "  output Y;",
         "",
         "  assign Y = ~A;",
+        *specify(delays, where),
         "endmodule",
         "`endcelldefine",
     ]

@@ -7,19 +7,19 @@ yardsizer sizes and lays out Null Convention Logic threshold gates with hysteres
 PDK_ROOT must name the folder that holds the kit (the one with ihp-sg13g2 in it), because the build reads the kit's rule values from its KLayout rule file there. Then, on a fresh machine, from the project's root:
 
 ```
-make        # builds every cell, routes the block, then runs signoff run signoff/yardsizer.toml
+make        # builds and characterises every cell, routes the block, then runs signoff run signoff/yardsizer.toml
 make test   # the tests
 ```
 
 The first `make` makes a Python 3.11 venv in .venv and installs the packages that pyproject.toml lists, quietly, in about a minute (62 s in the venv step of the clean-clone CI run at commit b161584): lclayout 0.0.18, the klayout module 0.29.12 and pytest. We pin that klayout because lclayout 0.0.18 stopped in its notch filling with 0.30.12 in the probe recorded in the plan. yardsizer itself is not installed. Make runs it from the tree as `.venv/bin/python -m yardsizer`, with the tree on PYTHONPATH, and so can you.
 
-`make block` routes the block of every row cell (see Routed block below), and `make block-picture` draws it into doc/block.png. `make views` copies the built schematics, LEF, Verilog and lclayout technology file over the committed ones after a change. `make place CELL=ys_inv_1` lets lclayout place a cell afresh and stores the placement in tech/placement. `make placements` places every cell again and fails when a placement differs from the stored one, and `make generality` draws the gates of tech/generality.toml and runs drc and lvs on them.
+`make characterise` writes the Liberty of both corners into build/lib (see Characterisation below). `make block` routes the block of every row cell (see Routed block below), and `make block-picture` draws it into doc/block.png. `make views` copies the built Liberty, schematics, LEF, Verilog and lclayout technology file over the committed ones after a change. It copies the Liberty first and builds again, so that the committed Verilog takes its delays from the committed Liberty. `make place CELL=ys_inv_1` lets lclayout place a cell afresh and stores the placement in tech/placement. `make placements` places every cell again and fails when a placement differs from the stored one, and `make generality` draws the gates of tech/generality.toml and runs drc and lvs on them.
 
 An input that the tool can't use stops it with one line that names the file, the cell and the key, and exit status 1. This holds for the cell table, the template (checked against the kit's rules on every build), PDK_ROOT and cell names. A cell's views are written to build/.stage and moved into build/ together once all are written. A cell that fails loses every view in build/, so no check can pass on views that the present source can't build. `yardsizer views` copies all the views or none.
 
 The project needs these tools on PATH: `signoff` (the sign-off command of this machine), ngspice, Magic, Netgen, KLayout, OpenROAD, Icarus Verilog and `setarch` (util-linux). Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends in `SIGNOFF OPEN`, and every open item is a row of signoff/pending with its reason. That file also lists every cell, fault, study and block of the requirements that is not built yet.
 
-lctime is not served by the package registry, so characterisation will be our own ngspice runs on the netlists that `signoff extract` writes.
+lctime is not served by the package registry, so characterisation is our own ngspice runs on the netlists that `signoff extract` writes.
 
 ## Template
 
@@ -95,6 +95,26 @@ tech/generality.toml holds gates that are not library cells, drawn by the same p
 
 TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y and ns1 interleave, and one Metal1 layer between the rows can't connect both. Bridging a net through its own gate, which draws ys_th22d_1, doesn't route them either. Both stay listed in signoff/pending. The generality build runs with `--keep-going`, which leaves such a cell's layout, LEF and Verilog out of build/generality but keeps the schematic just written from the table, because signoff's LVS of each cell reads the schematics of the whole set.
 
+## Characterisation
+
+`make characterise` runs `signoff extract` on every cell and then `yardsizer characterise`, which writes build/lib/ys_typ_1p20V_25C.lib and build/lib/ys_slow_1p08V_125C.lib, one file for each corner of the locked limits. The code is in yardsizer/characterise. Each cell with logic is simulated in ngspice on its extracted netlist, build/extracted/NAME.spice, with the kit's models of the corner (`mos_tt` or `mos_ss` of cornerMOSlv.lib), each run in its own folder under build/characterise with one thread, two runs at once (`WORKERS=2`).
+
+| item | choice |
+|---|---|
+| grid | 5 input slews by 5 loads, taken from the index of the kit's sg13g2_inv_1 tables at the same corner, both ends kept: 0.0186, 0.174, 0.3294, 0.6408 and 2.5074 ns by 0.001, 0.039, 0.0648, 0.108 and 0.3 pF. A point past that range is refused |
+| thresholds | read from the kit's Liberty: delays at 50 %, slews from 20 to 80 %, slew derate 1 |
+| input | a straight ramp from rail to rail, 1/0.6 of the slew long; a complement input (ys_th22d_1) moves with its true rail, the other way |
+| time step | at most 5 ps for slews up to 0.1 ns and 10 ps above; gear integration, reltol 1e-4 |
+| side states | each arc's slowest side state, over those that the reference model lists, by its largest output delay at the middle grid point (0.3294 ns, 0.0648 pF), once a corner; the 25 grid points then run in that state only. Only ys_th23w2_1's A rise has a choice (B C = 00, 01 or 10), and 00 is the slowest at both corners |
+| sequence | one transient a grid point, with single-input edges that the reference model plans: into each arc's side state, then the arc's edge. Each edge has a window of its ramp and 2 ns plus 30 ns a pF of load (0.5 ns where no output moves). At the end of every window every output must lie within 2 % of the supply of the rail that the reference gives; if not, the run is made again with windows twice as long, three tries in all, and then the characterisation fails |
+| delay and slew | from the measured edges, by ngspice `meas` |
+| internal power | the energy from VDD over the edge's window, less the leakage of the state it ends in and less C VDD dV for each output that rises, where dV is the swing that its load really made; written under the first output, rise and fall by that output's edge |
+| pin capacitance | charge from the pin's own source over its swing, the mean over the pin's edges at the middle grid point |
+| leakage | a walk through every state that the cell can hold, each held for 100 us, the mean power from every source (VDD and each high input) over the last 25 us. Nodes between off devices settle over microseconds: after 20 ns of hold ys_th22_1 with A low and B high leaked ten times its figure |
+
+An empty or garbled ngspice log, a measure with no value, an ngspice error or an output that did not settle fails the command. Each state-holding cell has one statetable on an internal node IQ, with a row for every input vector (H for a set, L for a reset, N to hold, and X where both networks of ys_th22d_1 would be on); Z has `function : "IQ"` and Z_N has `state_function : "!IQ"`, because signoff does not read `inverted_output`. Tables hold delay and slew, and rise and fall internal power for each input pin, with pin capacitance and leakage for each state. ys_tap_1, ys_fill_1 and ys_fill_2 appear with their area, `dont_touch` and `dont_use`, and the fill cells with `is_filler_cell`, as the kit's fill cells do. The Verilog models' `specify` delays are the middle entries (0.3294 ns, 0.0648 pF) of the typical corner's delay tables; `yardsizer build` reads them from lib/ys_typ_1p20V_25C.lib and says so for any cell with logic that the file does not hold yet.
+
+
 ## Routed block
 
 `make block` writes a structural Verilog netlist from the cell table (yardsizer/block.py), lets OpenROAD place and route it (flow/block.tcl, run as `openroad -exit`), and merges the cells' GDS into the routed DEF with KLayout and the kit's layer map (flow/stream.py). Everything lands in build/block. signoff's routed check then runs the kit's DRC and LVS on the merged GDS against the database, and checks that the block uses every row cell as it is now drawn.
@@ -159,9 +179,10 @@ doc/block.png was drawn by `make block-picture` (KLayout in batch, flow/picture.
 
 | path | contents |
 |---|---|
-| yardsizer/ | reference model (gates.py), schematics (styles.py), layout (layout/), LEF and Verilog writers, the block's netlist (block.py), the `yardsizer` command |
+| yardsizer/ | reference model (gates.py), schematics (styles.py), layout (layout/), characterisation and the Liberty writer (characterise/), LEF and Verilog writers, the block's netlist (block.py), the `yardsizer` command |
 | tech/ | template, cell table, generality table, lclayout technology file (generated), stored placements (generated) |
 | cells/, lef/, verilog/ | committed views, generated by `yardsizer build` and compared with rebuilt ones by signoff |
+| lib/ | committed Liberty of each corner, generated by `yardsizer characterise` and compared with rebuilt ones by signoff |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | flow/ | the block's OpenROAD script, the GDS merge and the picture, both KLayout scripts |
 | benches/ | ngspice benches that signoff runs |
