@@ -9,6 +9,8 @@ from yardsizer.characterise import deck, kit, liberty, logic, measure, run
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+# The schematics have the ports of the extracted netlists, in the same order, which is all a deck reads of them
+SCHEMATIC = ROOT / "cells"
 TABLE = cells.load()
 LOGIC_CELLS = ["ys_inv_1", "ys_th22_1", "ys_th23w2_1", "ys_th22d_1"]
 TYPICAL = deck.Corner("typ_1p20V_25C", "tt", 1.2, 25)
@@ -38,7 +40,7 @@ def test_a_point_past_the_tables_range_is_refused(slew, load):
     with pytest.raises(kit.KitError):
         grid.check(slew, load)
     with pytest.raises(kit.KitError):
-        deck.transient("ys_inv_1", cell_logic("ys_inv_1"), TYPICAL, grid, slew, load, [], "x.spice")
+        deck.transient("ys_inv_1", cell_logic("ys_inv_1"), TYPICAL, grid, slew, load, [], SCHEMATIC / "ys_inv_1.spice")
 
 
 def test_the_ends_of_the_range_are_taken():
@@ -134,7 +136,7 @@ def th22_timeline():
     cell = cell_logic("ys_th22_1")
     steps = cell.sequence({(arc.pin, arc.edge): [0] for arc in cell.arcs})
     grid = kit.grid("typ_1p20V_25C")
-    _, timeline = deck.transient("ys_th22_1", cell, TYPICAL, grid, grid.slews[2], grid.loads[2], steps, "x.spice")
+    _, timeline = deck.transient("ys_th22_1", cell, TYPICAL, grid, grid.slews[2], grid.loads[2], steps, SCHEMATIC / "ys_th22_1.spice")
     return cell, steps, timeline
 
 
@@ -199,7 +201,7 @@ def test_only_missed_crossings_widen_the_window():
 
 def test_leakage_that_is_not_above_zero_fails():
     cell = cell_logic("ys_inv_1")
-    _, visited, names = deck.leakage("ys_inv_1", cell, TYPICAL, "x.spice")
+    _, visited, names = deck.leakage("ys_inv_1", cell, TYPICAL, SCHEMATIC / "ys_inv_1.spice")
     good = "i0_vdd = -5e-11\ni0_a = 1e-9\nv0_0 = 1.2\ni1_vdd = -6e-11\ni1_a = -1e-11\nv1_0 = 0\n"
     found = measure.read_leakage(good, names, visited, cell, 1.2)
     # A low input's current gives no power; a high one's does
@@ -331,3 +333,15 @@ def test_limits_without_a_whole_corner_fail(case):
 def test_a_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(run.CharacteriseError):
         run.netlist_of("ys_th22_1", tmp_path)
+
+
+def test_the_deck_wires_the_cell_by_its_netlists_port_order():
+    cell = cell_logic("ys_th22d_1")
+    lines = deck.header("x", TYPICAL, SCHEMATIC / "ys_th22d_1.spice", "ys_th22d_1", cell)
+    assert "xdut a a_n b b_n z z_n vdd vss ys_th22d_1" in lines
+
+
+@pytest.mark.parametrize("netlist", [CASES / "th22_wrong_ports.spice", SCHEMATIC / "ys_inv_1.spice", CASES / "no_such.spice"])
+def test_a_netlist_without_the_cells_ports_fails(netlist):
+    with pytest.raises(ngspice.RunError):
+        deck.header("x", TYPICAL, netlist, "ys_th22_1", cell_logic("ys_th22_1"))

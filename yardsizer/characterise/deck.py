@@ -10,9 +10,9 @@ LEAD = 2.0               # ns before the first edge, after the operating point
 SETTLE = (2.0, 30.0)     # ns after the ramp of an edge that switches an output: a fixed part and ns a pF of load
 QUIET = 0.5              # ns after the ramp of an edge that switches no output, for the inner nodes
 SETTLED = 0.02           # each output ends a step within this share of the supply of its rail
-# A state's leakage is its mean VDD current at the end of a long hold. Nodes between off devices settle
-# over microseconds: after 20 ns of hold, ys_th22_1 with A low and B high leaked ten times its figure
-# after 20 us, and ys_th22d_1 with both inputs high moved by 12% between 20 and 100 us at tt.
+# A state's leakage is taken at the end of a long hold. Nodes between off devices settle over
+# microseconds: in a probe at tt (VDD alone), ys_th22_1 with A low and B high gave 2072 pW after 20 ns of hold and
+# 193.6 pW after 20 us, and ys_th22d_1 with both inputs high gave 32.5 pW after 20 us and 37.0 after 100 us.
 HOLD = 100000.0          # ns a state is held in the leakage run
 AVERAGE = 25000.0        # ns at the end of the hold over which its current is averaged
 LEAKAGE_STEPS = 200      # largest time step of the leakage run: the hold over this
@@ -83,14 +83,30 @@ def sources(logic, steps, starts, ramps, vdd, first_vector):
     return points
 
 
+def subcircuit_ports(netlist, name):
+    """Port names of the subcircuit in the netlist, in its order; a netlist without it fails."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise ngspice.RunError(f"{path} is missing")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise ngspice.RunError(f"{path} has no .subckt {name}")
+
+
 def header(title, corner, netlist, name, logic):
-    ports = " ".join(node(pin) for pin in (*logic.pins, *(pin for pin, _ in logic.outputs))) + " vdd vss"
+    """The deck's head: models, temperature, the cell wired by port name, and the supplies."""
+    ports = subcircuit_ports(netlist, name)
+    wanted = {*logic.pins, *(pin for pin, _ in logic.outputs), "VDD", "VSS"}
+    if set(ports) != wanted or len(ports) != len(wanted):
+        raise ngspice.RunError(f"{netlist}: {name} has ports {' '.join(ports)}, not {' '.join(sorted(wanted))}")
     return [
         f"* {title}",
         models(corner),
         f".temp {corner.temp:g}",
         f".include {Path(netlist).resolve()}",
-        f"xdut {ports} {name}",
+        f"xdut {' '.join(node(port) for port in ports)} {name}",
         f"vvdd vdd 0 {corner.vdd:g}",
         "vvss vss 0 0",
     ]

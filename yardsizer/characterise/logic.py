@@ -125,13 +125,13 @@ class CellLogic:
                     return steps + more
         raise LogicError(f"{self.name}: no path to {target} in state {target_state}")
 
-    def sequence(self, chosen, start=None):
+    def sequence(self, chosen):
         """Edges that put each arc in its chosen side state and switch it, every arc once, in arc order.
 
-        chosen maps each arc's (pin, edge) to the indices of the side states to measure. The cell starts with every
-        input low.
+        chosen maps each arc's (pin, edge) to the indices of the side states to measure. The cell starts with
+        every input low.
         """
-        vector, state = start or self.start()
+        vector, state = self.start()
         steps = []
         for arc in self.arcs:
             for index in chosen[arc.pin, arc.edge]:
@@ -147,7 +147,7 @@ class CellLogic:
         return steps
 
     def walk_states(self):
-        """Edges that visit every state of the cell once, from every input low in state 0; and the order visited."""
+        """Edges that visit every state of the cell once, from every input low; and the order visited."""
         vector, state = self.start()
         steps, visited = [], []
         for target, target_state in self.states():

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from yardsizer import cells, ngspice, tomlfile
+from yardsizer import ngspice, tomlfile
 from yardsizer.characterise import deck, kit, logic, measure
 from yardsizer.errors import InputError, shown
 

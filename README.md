@@ -104,16 +104,45 @@ TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y a
 | grid | 5 input slews by 5 loads, taken from the index of the kit's sg13g2_inv_1 tables at the same corner, both ends kept: 0.0186, 0.174, 0.3294, 0.6408 and 2.5074 ns by 0.001, 0.039, 0.0648, 0.108 and 0.3 pF. A point past that range is refused |
 | thresholds | read from the kit's Liberty: delays at 50 %, slews from 20 to 80 %, slew derate 1 |
 | input | a straight ramp from rail to rail, 1/0.6 of the slew long; a complement input (ys_th22d_1) moves with its true rail, the other way |
-| time step | at most 5 ps for slews up to 0.1 ns and 10 ps above; gear integration, reltol 1e-4 |
+| time step | at most 5 ps for slews up to 0.1 ns and 10 ps above; gear integration, reltol 1e-4, abstol 1e-14 A |
 | side states | each arc's slowest side state, over those that the reference model lists, by its largest output delay at the middle grid point (0.3294 ns, 0.0648 pF), once a corner; the 25 grid points then run in that state only. Only ys_th23w2_1's A rise has a choice (B C = 00, 01 or 10), and 00 is the slowest at both corners |
 | sequence | one transient a grid point, with single-input edges that the reference model plans: into each arc's side state, then the arc's edge. Each edge has a window of its ramp and 2 ns plus 30 ns a pF of load (0.5 ns where no output moves). At the end of every window every output must lie within 2 % of the supply of the rail that the reference gives; if not, the run is made again with windows twice as long, three tries in all, and then the characterisation fails |
 | delay and slew | from the measured edges, by ngspice `meas` |
 | internal power | the energy from VDD over the edge's window, less the leakage of the state it ends in and less C VDD dV for each output that rises, where dV is the swing that its load really made; written under the first output, rise and fall by that output's edge |
 | pin capacitance | charge from the pin's own source over its swing, the mean over the pin's edges at the middle grid point |
-| leakage | a walk through every state that the cell can hold, each held for 100 us, the mean power from every source (VDD and each high input) over the last 25 us. Nodes between off devices settle over microseconds: after 20 ns of hold ys_th22_1 with A low and B high leaked ten times its figure |
+| leakage | a walk through every state that the cell can hold, each held for 100 us, the mean power from every source (VDD and each high input) over the last 25 us. Nodes between off devices settle over microseconds: in a probe of VDD's power at typ_1p20V_25C, not kept in the tree, ys_th22_1 with A low and B high gave 2072 pW after a 20 ns hold and 193.6 pW after 20 and 100 us |
 
 An empty or garbled ngspice log, a measure with no value, an ngspice error or an output that did not settle fails the command. Each state-holding cell has one statetable on an internal node IQ, with a row for every input vector (H for a set, L for a reset, N to hold, and X where both networks of ys_th22d_1 would be on); Z has `function : "IQ"` and Z_N has `state_function : "!IQ"`, because signoff does not read `inverted_output`. Tables hold delay and slew, and rise and fall internal power for each input pin, with pin capacitance and leakage for each state. ys_tap_1, ys_fill_1 and ys_fill_2 appear with their area, `dont_touch` and `dont_use`, and the fill cells with `is_filler_cell`, as the kit's fill cells do. The Verilog models' `specify` delays are the middle entries (0.3294 ns, 0.0648 pF) of the typical corner's delay tables; `yardsizer build` reads them from lib/ys_typ_1p20V_25C.lib and says so for any cell with logic that the file does not hold yet.
 
+In the clean-clone CI run at commit 4937f2a the characterise step took 165 s on two workers: 16 side-state and leakage runs in 7.6 s, then 200 grid runs, 161.6 s in all by the command's own clock. That is within the quarter of the plan's 14 minutes for the full library that four cells at two corners should take. In the same run signoff passed liberty (70 items), arcs (194) and logic (24) at both corners, and rebuilt found the Liberty that CI had just written equal to the committed one. Against signoff's own ngspice runs:
+
+| figure | worst in that run | signoff's bound |
+|---|---|---|
+| delay or slew, by share | 3.57 %: ys_th23w2_1, slew of Z rising from B at typ_1p20V_25C, input slew 0.6408 ns, load 1 fF, 46.07 against 44.48 ps (1.59 ps) | 5 % or 2 ps |
+| delay or slew, in ps | 12 ps (0.13 %): ys_th22d_1, Z_N rising from A_N at slow_1p08V_125C, input slew 0.6408 ns, load 0.3 pF, 9111 against 9123 ps | 5 % or 2 ps |
+| pin capacitance | 1.11: ys_th22d_1's A_N at typ_1p20V_25C, 1.788 against 1.985 fF | 1.35 |
+| rise plus fall energy | 1.07: ys_inv_1 at typ_1p20V_25C, 3.408 against 3.661 fJ | 1.35 |
+| leakage | 1.01: ys_th22d_1 with A and B high and Z high, at typ_1p20V_25C, 106.0 against 106.9 pW | 1.35 |
+
+tests/test_second_opinions.py holds each other kind of figure to a hand calculation or a run of its own, at the typical corner, with bounds that a factor of 2 or a swapped edge breaks. Its figures, from `pytest -s` in the clone of that CI run:
+
+| figure | Liberty or characteriser | second opinion | bound |
+|---|---|---|---|
+| ys_inv_1, capacitance of A | 3.187 fF | 4.142 fF by hand: each channel's Cox W (L less both overlaps) (1 - Vt/VDD) with Vt = VDD/3, each overlap at full oxide capacitance three times (once at the source, twice at the drain that swings the other way), the extracted wires to the rails once and to Y twice | ratio within 1/1.41 and 1.41; it is 0.77, low because the model depletes the overlaps |
+| ys_inv_1, supply energy as Y rises into 0.3 pF | 436.3 fJ | C V2 of the load, 432.0 fJ | 1.0 to 1.1 of C V2; as Y falls the supply gives -0.07 fJ, under 5 % of C V2 |
+| ys_th22_1, internal power from A at the middle point | rise 24.65 fJ, fall 33.29 fJ | 24.56 and 33.34 fJ from the supply charge of a run of its own (tests/cases/th22_internal_power.sp) | 10 %, and the two edges more than 25 % apart |
+| ys_th22_1, leakage with A high, B low, Z high | 256.2 pW | 256.2 pW at a DC operating point (tests/cases/th22_leakage_op.sp) | 10 % |
+
+The Verilog delays, in ns at 0.3294 ns and 0.0648 pF at typ_1p20V_25C, rise then fall of the output:
+
+| cell | arcs |
+|---|---|
+| ys_inv_1 | A to Y 0.332, 0.301 |
+| ys_th22_1 | A to Z 0.434, 0.496; B to Z 0.453, 0.524 |
+| ys_th23w2_1 | A to Z 0.403, 0.496; B to Z 0.442, 0.511; C to Z 0.461, 0.526 |
+| ys_th22d_1 | A to Z 1.368, 0.376; B to Z 1.383, 0.387; Z_N alike (1.371, 0.379 from A); the complements give the same figures, with the sense turned |
+
+ys_th22d_1's Z and Z_N rise slowly: a network pulls one output low through 1.00 um NMOS, and the other rises only through its 0.30 um cross-coupled PMOS, so a rise takes 3.6 times as long as a fall at the middle point and 9.1 ns into 0.3 pF at slow_1p08V_125C with a 0.6408 ns input slew. The tables say so as measured; no sizing was changed here.
 
 ## Routed block
 
