@@ -197,7 +197,7 @@ def logic_cell(result, area):
     for index, (output, sense) in enumerate(cell_logic.outputs):
         lines += [f"    pin ({output}) {{", '      direction : "output";']
         if cell_logic.gate is None:
-            lines.append('      function : "!A";')
+            lines.append(f'      function : "{cell_logic.function}";')
         elif sense > 0:
             lines.append('      function : "IQ";')
         else:

@@ -38,7 +38,7 @@ class CellLogic:
     pin_levels gives every Liberty pin, complements too.
     """
 
-    def __init__(self, name, inputs, next_state, outputs, arcs, complements=False, gate=None):
+    def __init__(self, name, inputs, next_state, outputs, arcs, complements=False, gate=None, function=None):
         self.name = name
         self.inputs = tuple(inputs)
         self.next_state = next_state
@@ -46,6 +46,7 @@ class CellLogic:
         self.arcs = tuple(arcs)
         self.complements = complements
         self.gate = gate
+        self.function = function        # Liberty function of a cell that holds no state
 
     @property
     def pins(self):
@@ -179,7 +180,7 @@ def of_cell(name, entry):
         def inverter(vector, state):
             return 1 - vector["A"]
         arcs = [Arc("A", "rise", (({}, 1),)), Arc("A", "fall", (({}, 0),))]
-        return CellLogic(name, ("A",), inverter, [("Y", 1)], arcs)
+        return CellLogic(name, ("A",), inverter, [("Y", 1)], arcs, function="!A")
     raise LogicError(f"{name}: a cell of style {style!r} has no logic to characterise")
 
 
