@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from yardsizer import block, cells, coverage, lef, rules, styles, template, verilog
-from yardsizer.characterise import liberty, run as characterisation
+from yardsizer.characterise import liberty, logic, run as characterisation
 from yardsizer.errors import InputError, shown
 from yardsizer.layout import draw, lctech, pins, post
 
@@ -349,15 +349,16 @@ def views():
 def characterise(workers, out):
     """Liberty of every cell of the table at each corner of the locked limits, into out."""
     table = cells.load()
-    logic_names = [name for name, entry in table.items() if entry.get("style") != "no logic"]
-    plain = [(name, entry.get("function") == "fill") for name, entry in table.items() if entry.get("style") == "no logic"]
+    logic_names = [name for name, entry in table.items() if logic.has_logic(entry)]
+    plain = [(name, entry.get("function") == "fill") for name, entry in table.items() if not logic.has_logic(entry)]
     sizes = block.macro_sizes([BUILD / "lef" / f"{name}.lef" for name in table])
     missing = [name for name in table if name not in sizes]
     if missing:
         raise BuildError(f"no built LEF of {', '.join(missing)}: run 'yardsizer build' first")
     areas = {name: round(width * height, 4) for name, (width, height) in sizes.items()}
-    results = characterisation.characterise(logic_names, table, characterisation.corners(), workers=workers)
-    for corner in characterisation.corners():
+    corners = characterisation.corners()
+    results = characterisation.characterise(logic_names, table, corners, workers=workers)
+    for corner in corners:
         at_corner = [result for result in results if result.corner.name == corner.name]
         text = liberty.library(f"ys_{corner.name}", corner, at_corner[0].grid, at_corner, plain, areas)
         path = Path(out) / f"ys_{corner.name}.lib"

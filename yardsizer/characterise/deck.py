@@ -62,8 +62,10 @@ def node(pin):
 
 @dataclass
 class Timeline:
-    """When each step of a run starts, how long its ramp and window are, and the figures it prints."""
+    """When each step of a run starts, when its input crosses its threshold, how long its ramp and window
+    are, and the figures it prints."""
     starts: list
+    crossings: list
     ramps: list
     windows: list
     end: float
@@ -130,6 +132,8 @@ def transient(name, logic, corner, grid, slew, load, steps, netlist, widen=1):
         time += windows[-1]
         previous = following
     end = time + TAIL
+    crossings = [start + grid.thresholds[f"input_threshold_pct_{step.edge}"] / 100 * ramp
+                 for step, start, ramp in zip(steps, starts, ramps)]
     points = sources(logic, steps, starts, ramps, corner.vdd, first)
 
     lines = header(f"{name} at {corner.name}, slew {slew} ns, load {load} pF", corner, netlist, name, logic)
@@ -151,7 +155,7 @@ def transient(name, logic, corner, grid, slew, load, steps, netlist, widen=1):
     for index, (pin, _) in enumerate(logic.outputs):
         measure(f"v_start_{index}", f"find v({node(pin)}) at={LEAD / 2:.9g}n")
     previous = logic.output_levels(first_state)
-    for number, (step, start, ramp, window) in enumerate(zip(steps, starts, ramps, windows)):
+    for number, (step, start, crossing, window) in enumerate(zip(steps, starts, crossings, windows)):
         stop = start + window
         following = logic.output_levels(step.after)
         for index, (pin, _) in enumerate(logic.outputs):
@@ -159,10 +163,9 @@ def transient(name, logic, corner, grid, slew, load, steps, netlist, widen=1):
             if step.arc is None or following[pin] == previous[pin]:
                 continue
             edge = "rise" if following[pin] else "fall"
-            middle = grid.thresholds[f"input_threshold_pct_{step.edge}"] / 100 * ramp
             output_middle = grid.thresholds[f"output_threshold_pct_{edge}"] / 100 * vdd
             measure(f"d{number}_{index}",
-                    f"trig at={start + middle:.9g}n targ v({node(pin)}) val={output_middle:.9g} {edge}=1 td={start:.9g}n")
+                    f"trig at={crossing:.9g}n targ v({node(pin)}) val={output_middle:.9g} {edge}=1 td={start:.9g}n")
             first_level, second_level = (low[edge], high[edge]) if edge == "rise" else (high[edge], low[edge])
             measure(f"s{number}_{index}",
                     f"trig v({node(pin)}) val={first_level:.9g} {edge}=1 td={start:.9g}n "
@@ -183,7 +186,7 @@ def transient(name, logic, corner, grid, slew, load, steps, netlist, widen=1):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", Timeline(starts, ramps, windows, end, names)
+    return "\n".join(lines) + "\n", Timeline(starts, crossings, ramps, windows, end, names)
 
 
 def leakage(name, logic, corner, netlist, slew=0.02):

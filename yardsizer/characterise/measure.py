@@ -53,7 +53,8 @@ def read_transient(output, timeline, logic, steps, vdd):
     edges = []
     previous = logic.output_levels(logic.start()[1])
     before = {pin: figures[f"v_start_{index}"] for index, (pin, _) in enumerate(logic.outputs)}
-    for number, (step, start, ramp, window) in enumerate(zip(steps, timeline.starts, timeline.ramps, timeline.windows)):
+    for number, (step, start, crossing, window) in enumerate(zip(steps, timeline.starts, timeline.crossings,
+                                                                   timeline.windows)):
         following = logic.output_levels(step.after)
         if step.arc is not None:
             measured = Edge(step.pin, step.edge, step.side, window=window, vector=step.vector, state=step.after)
@@ -62,8 +63,7 @@ def read_transient(output, timeline, logic, steps, vdd):
                     continue
                 delay = figures[f"d{number}_{index}"] / NS
                 slew = figures[f"s{number}_{index}"] / NS
-                middle = start + ramp / 2
-                if slew <= 0 or middle + delay > start + window:
+                if slew <= 0 or crossing + delay > start + window:
                     raise Unsettled(f"{pin} after step {number} crossed outside its window (delay {delay:.4g} ns, "
                                     f"slew {slew:.4g} ns, window {window:.3g} ns)")
                 measured.timing[pin] = (delay, slew)
