@@ -14,7 +14,8 @@ ys_th23w2_1) through layout and signoff, and characterises the cells with
 logic. It covers DR3, DR4, DR6, DR8, DR13, DR15, DR16, DR18 and DR20, and DR17
 for the present cells. Parts of DR9 and DR19 are
 covered, and the status column names what is left of each. Every other finding waits
-for a later part of the work, which the status column names.
+for a later part of the work, which the status column names. A third review
+found DR22 to DR25, listed at the end with the later work that covers each.
 
 Findings
 ========
@@ -428,3 +429,84 @@ gate capacitance, and the probe did not separate the two effects. Deeper
 stacks (THand0, TH34w2) are not built yet, and the rule stays with the
 hysteresis bench in signoff/pending. The probe is not part of CI, and its figures are not checked
 against a second simulation.
+
+Review of the third plan
+========================
+
+A third review read the plan once it gave the router a second layer, compared
+the cells with kit compositions, added a second sizing axis and set a floor on
+the critical charge. It ran extracted and schematic-level benches with the
+kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR22
+     - Read edge by edge, the kit delay ratio makes ys_th22_1's worst edge
+       its set (104 against 82 ps at 5 fF, 1.28 at tt and 1.31 at ss). No
+       sizing of the reset side moves it: at the limit of the second axis
+       (reset 1.90 um, inverter 1.48/2.24 um) it grows to 1.29 and 1.33. The
+       kit compositions set fast and reset slowly, and our cells do the
+       reverse.
+     - high
+     - The delay ratio is that of the DATA-NULL cycle through the cell: the
+       worst set plus the worst reset delay over every input order, each
+       timed to its later output, and the larger of the two loads' ratios.
+     - The kit comparison bench and its hand-division test; the locked
+       kit_delay rows.
+     - waits for the kit comparison bench (listed in signoff/pending)
+   * - DR23
+     - The adder's locked cycle row (1.259 ns, the kit-cell adder extracted
+       without routing) fails before any layout. With library sizes at
+       schematic level the adder cycles in 1.308 ns (NULL 0.812 ns through
+       the four-high TH34w2 and three-high TH23 reset stacks), and ours is
+       routed while the kit's is not.
+     - high
+     - The adder's kit rows are stretch goals until the kit adder is routed
+       and extracted the same way. ys_th34w2_1, ys_th12_1 and ys_th23_1 go
+       through the second sizing axis with the adder's cycle as the target
+       (1.165 ns with every reset stack at 1.90 um).
+     - The adder's wavefront bench and sizing table.
+     - waits for the adder (listed in signoff/pending); ys_th23_1 is built
+       with the sizes of the contention probe
+   * - DR24
+     - The locked energy rows (ratio 1.0) fail as built (extracted 1.04 to
+       1.07 for ys_th22_1 and ys_th23w2_1), and doubling the output inverter
+       pushes them further (0.95 to 1.05 at schematic level). Nothing in the
+       plan lowered energy.
+     - medium
+     - The second axis widens the reset stack first, the inverter only where
+       the 20 fF delay needs it, and narrows the keeper PMOS (0.91 at
+       0.15 um). Only points that meet every locked row at both corners are
+       chosen.
+     - The keeper loop's table; the locked kit_energy rows.
+     - waits for the keeper loop (listed in signoff/pending)
+   * - DR25
+     - Choosing the keeper on first-axis figures and then holding it
+       conflicts with the 8.8 fC floor: Y of ys_th23w2_1 holds 9.16 fC at
+       0.15/0.58 um, 8.33 fC at 0.15/1.0 um, and 11.16 fC at 0.15/1.0 um
+       once the reset stack is 1.90 um and the inverter doubled.
+     - medium
+     - The choice is made over the points of both axes together, among
+       those that meet the locked rows (critical charge, contention,
+       hysteresis, kit ratios).
+     - The keeper loop's table and its choice test.
+     - waits for the keeper loop (listed in signoff/pending)
+
+The review did not show the margins of the Metal2 trunks or the cost of the
+trunk search. The present work draws them: the trunks follow the kit's Mn
+rules from its rule file, with Vn.c1 standing in for the Metal2 endcap of
+Via1, which the rule file lacks. drc, lvs, pex, lef and abutment ran on
+ys_th23_1 and ys_thand0_1 with their trunks, and drc and lvs on the
+generality gates with theirs. The pin check refuses a via site within the
+Metal2 space of a trunk (tests/test_pins.py). The trunk search takes under a
+second on each library cell, once the Metal1-only search that fails is cut
+short: where the nets can't take tracks with every trunk as short as its own
+stubs and pads allow, no choice of pin tracks is tried.

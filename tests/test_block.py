@@ -97,7 +97,7 @@ def test_a_missing_table_is_refused(tmp_path):
 def test_write_gives_the_netlist_and_the_flow_settings(tmp_path):
     netlist, counts, flow = block.write(tmp_path)
     text = (tmp_path / "ys_pipeline.v").read_text()
-    assert "module ys_pipeline (a1, a0, b1, b0, ki, y1, y0, z1, z0, ko);" in text
+    assert "module ys_pipeline (a1, a0, b1, b0, c1, c0, ki, y1, y0, z1, z0, w1, w0, ko);" in text
     assert sum(counts.values()) == len(netlist.instances) == text.count(" (.A(")
     settings = (tmp_path / "settings.tcl").read_text()
     assert "set tap_cell ys_tap_1" in settings and "set fill_cells {ys_fill_1 ys_fill_2}" in settings
@@ -105,17 +105,20 @@ def test_write_gives_the_netlist_and_the_flow_settings(tmp_path):
 
 
 # REFERENCE
-def test_the_stage_computes_and_and_or(table):
+def test_the_stage_computes_and_or_and_majority(table):
+    seen = set()
     for (label, outputs), (_, inputs) in zip(block.expected(block.pipeline(), table), block.wavefronts()):
         if label.startswith("data"):
-            a = 1 if inputs["a1"] else 0
-            b = 1 if inputs["b1"] else 0
+            a, b, c = (1 if inputs[f"{bit}1"] else 0 for bit in "abc")
+            seen.add((a, b, c))
             assert block.dual_rail_value(outputs, "y") == (a & b), label
             assert block.dual_rail_value(outputs, "z") == (a | b), label
+            assert block.dual_rail_value(outputs, "w") == int(a + b + c >= 2), label
             assert outputs["ko"] == 0, label
         elif label == "null":
-            assert block.dual_rail_value(outputs, "y") is None and block.dual_rail_value(outputs, "z") is None
+            assert all(block.dual_rail_value(outputs, bit) is None for bit in "yzw")
             assert outputs["ko"] == 1
+    assert len(seen) == 8
 
 
 def test_both_rails_asserted_is_refused():
@@ -211,7 +214,7 @@ def test_icarus_run_catches_swapped_rails(tmp_path, table, icarus):
     assert swapped.count("y0d") == block.verilog(netlist).count("y0d")
     printed = run_bench(tmp_path, swapped, netlist)
     found = mismatches(printed, block.expected(netlist, table), netlist.outputs)
-    assert any(item.startswith("data a=1 b=1: y1 = 0") for item in found), found
+    assert any(item.startswith("data a=1 b=1 c=0: y1 = 0") for item in found), found
 
 
 def test_mismatches_in_both_directions():

@@ -315,7 +315,7 @@ def test_verilog_delays_are_the_typical_tables_middle_entries(committed, name):
 
 
 def test_a_cell_the_liberty_lacks_has_no_delays(committed):
-    assert liberty.middle_delays(committed["typ_1p20V_25C"], "ys_th33_1") is None
+    assert liberty.middle_delays(committed["typ_1p20V_25C"], "ys_th34w2_1") is None
 
 
 # INPUTS OF THE COMMAND

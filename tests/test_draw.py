@@ -251,7 +251,7 @@ def stub_net(name, kind, x):
 def test_stub_under_a_trunk_orders_the_tracks(holder, trunk, kind, kit_template, kit_rules):
     router = bare_router([stub_net(holder, kind, 1.0), draw.Net(trunk)], kit_template, kit_rules)
     strap = router.cell.strap
-    track = router.assign({holder: (1.0 - strap, 1.0 + strap), trunk: (0.5, 1.5)})
+    track, _ = router.assign({holder: (1.0 - strap, 1.0 + strap), trunk: (0.5, 1.5)})
     if kind == "n":
         assert track[trunk] > track[holder]
     else:
@@ -266,7 +266,7 @@ def test_stub_just_clear_of_a_trunk_shares_its_track(kind, kit_template, kit_rul
         strap = router.cell.strap
         x = round(1.5 + space + strap + shift, 3)
         router.nets = {"A": stub_net("A", kind, x), "B": draw.Net("B")}
-        track = router.assign({"A": (round(x - strap, 3), round(x + strap, 3)), "B": (0.5, 1.5)})
+        track, _ = router.assign({"A": (round(x - strap, 3), round(x + strap, 3)), "B": (0.5, 1.5)})
         assert (track["A"] == track["B"]) == shared, shift
 
 
@@ -323,9 +323,9 @@ def test_split_column_puts_the_n_pad_below(n_gate, p_gate, kit_template, kit_rul
     spans = {net: (route.nets[net].lo, route.nets[net].hi) for net in (n_gate, p_gate)}
     base = route.tracks[0]
     router.tracks = [base, round(base + apart - STEP, 3)]
-    assert router.assign(spans) is None
+    assert router.assign(spans) == (None, None)
     router.tracks = [base, round(base + apart, 3)]
-    assert router.assign(spans) == {n_gate: 0, p_gate: 1}
+    assert router.assign(spans) == ({n_gate: 0, p_gate: 1}, {})
 
 
 # PIN MATCHING
@@ -652,3 +652,105 @@ def test_euler_search_stops_at_its_budget():
     devices = [styles.Device(f"XN{index}", "n", f"n{index}", "A", f"n{index + 1}", 0.74, 0.13) for index in range(9)]
     found = draw.chains(devices, budget=1000)
     assert found and all(len(order) == len(devices) for order in found)
+
+
+# METAL2 TRUNKS
+def interleaved(order, kit_template, kit_rules):
+    """One N row whose contacts carry the internal nets a and b in the given order, left to right."""
+    nets = list(order)
+    devices = [(nmos(f"XN{index + 1}", right, f"G{index + 1}", left), left, right)
+               for index, (left, right) in enumerate(zip(nets, nets[1:]))]
+    slots = {"n": row(*devices), "p": {}}
+    ports = [f"G{index + 1}" for index in range(len(devices))] + ["VDD", "VSS"]
+    return schematic(slots, ports), slots
+
+
+def test_alternating_contacts_take_one_metal2_trunk(tmp_path, kit_template, kit_rules):
+    circuit, slots = interleaved("abab", kit_template, kit_rules)
+    with pytest.raises(draw.DrawError, match="with Metal1 alone .*a and b cross on Metal1"):
+        draw.plan(circuit, slots, kit_template, kit_rules, trunks=0)
+    _, _, route = draw.plan(circuit, slots, kit_template, kit_rules)
+    assert len(route.wires) == 1
+    drawing = draw.draw_circuit(circuit, slots, tmp_path / "ys_test.gds", kit_template, kit_rules)
+    assert list(drawing.metal2) == list(route.wires) and all(area > 0 for area in drawing.metal2.values())
+
+
+def test_contacts_in_order_take_no_metal2_trunk(tmp_path, kit_template, kit_rules):
+    circuit, slots = interleaved("aabb", kit_template, kit_rules)
+    _, _, route = draw.plan(circuit, slots, kit_template, kit_rules)
+    assert route.wires == {} and not any(net.metal2 for net in route.nets.values())
+    drawing = draw.draw_circuit(circuit, slots, tmp_path / "ys_test.gds", kit_template, kit_rules)
+    assert drawing.metal2 == {}
+
+
+@pytest.mark.parametrize("name", ["ys_th22_1", "ys_th23w2_1", "ys_th22d_1", "ys_inv_1"])
+def test_cells_that_route_on_metal1_get_no_trunk(name, kit_template, kit_rules):
+    circuit, slots = stored(name)
+    _, _, route = draw.plan(circuit, slots, kit_template, kit_rules)
+    assert route.wires == {}
+
+
+def test_too_few_trunks_allowed_fails_in_one_line(kit_template, kit_rules):
+    circuit, slots = stored("ys_thand0_1")
+    _, _, route = draw.plan(circuit, slots, kit_template, kit_rules)
+    assert len(route.wires) == 2
+    with pytest.raises(draw.DrawError) as caught:
+        draw.plan(circuit, slots, kit_template, kit_rules, trunks=1)
+    assert "\n" not in str(caught.value)
+    assert str(caught.value).startswith("ys_thand0_1: no routing found between the rows for this placement "
+                                        "with up to 1 Metal2 trunk")
+
+
+@pytest.mark.parametrize("found, picked", [
+    ([(1, 3.36, 0, 0, [], 0.4, "one trunk"), (0, 3.84, 1, 1, [], 0.0, "none")], "none"),
+    ([(0, 3.84, 1, 1, [], 0.0, "none"), (1, 3.36, 0, 0, [], 0.4, "one trunk")], "none"),
+    ([(2, 3.36, 0, 0, [], 0.8, "two"), (1, 4.32, 0, 0, [], 0.9, "one")], "one"),
+    ([(1, 4.32, 0, 0, [], 0.9, "one"), (2, 3.36, 0, 0, [], 0.8, "two")], "one"),
+    ([(1, 3.36, 0, 0, [], 0.9, "more"), (1, 3.36, 0, 0, [], 0.4, "less")], "less"),
+    ([(1, 3.36, 0, 0, [], 0.4, "less"), (1, 3.36, 0, 0, [], 0.9, "more")], "less"),
+])
+def test_fewest_trunks_first(found, picked):
+    assert draw.fewest(found)[-1] == picked
+
+
+def one_trunk(kit_template, kit_rules):
+    circuit, slots = interleaved("abab", kit_template, kit_rules)
+    cell, frame, route = draw.plan(circuit, slots, kit_template, kit_rules)
+    (net, shapes), = route.wires.items()
+    router = draw.Router(cell, frame, route.bridged, frozenset([net]))
+    return router, route, shapes
+
+
+def test_trunk_keeps_the_metal2_space_from_a_pin_site(kit_template, kit_rules):
+    router, route, shapes = one_trunk(kit_template, kit_rules)
+    trunk = max(shapes, key=lambda shape: shape[2] - shape[0])
+    half = kit_rules["V1.a"] / 2 + kit_rules["Vn.c1"]
+    clear = round(trunk[2] + kit_rules["Mn.b"] + half, 3)
+    track = dict(route.track)
+    pin = next(name for name in route.nets if name.startswith("G"))
+    track[pin] = next(index for index, y in enumerate(route.tracks) if abs(y - (trunk[1] + trunk[3]) / 2) < 1e-6)
+    router.levels = [route.tracks[track[pin]]]          # the trunk may take its own height alone
+    assert router.wires(track, {pin: clear}) is not None
+    assert router.wires(track, {pin: round(clear - STEP, 3)}) is None
+
+
+@pytest.mark.parametrize("inside, clear", [(0.0, True), (STEP, False)])
+@pytest.mark.parametrize("axis", [0, 1])
+def test_metal2_space_along_either_axis(axis, inside, clear, kit_template, kit_rules):
+    router, _, _ = one_trunk(kit_template, kit_rules)
+    first = (0.0, 0.0, 1.0, 0.2)
+    gap = kit_rules["Mn.b"] - inside
+    second = (1.0 + gap, 0.0, 2.0, 0.2) if axis == 0 else (0.0, 0.2 + gap, 1.0, 0.4 + gap)
+    assert router.clear(first, second) == clear
+    assert router.clear(second, first) == clear
+
+
+def test_metal2_cells_draw_as_committed(tmp_path):
+    # The cells that routed on Metal1 before the trunk search came in are drawn as their committed views.
+    names = ["ys_th22_1", "ys_th23w2_1", "ys_th22d_1", "ys_inv_1", "ys_tap_1", "ys_fill_1", "ys_fill_2"]
+    cli.build(names, out=tmp_path)
+    for name in names:
+        for folder, suffix in (("lef", "lef"), ("cells", "spice"), ("verilog", "v")):
+            built = (tmp_path / folder / f"{name}.{suffix}").read_text()
+            assert built == (ROOT / folder / f"{name}.{suffix}").read_text(), f"{folder}/{name}.{suffix}"
+        assert "Metal2" not in (tmp_path / "lef" / f"{name}.lef").read_text()

@@ -5,7 +5,7 @@ import pytest
 
 from yardsizer import rules, template
 from yardsizer.layout import pins
-from yardsizer.layout.geometry import METAL1, METAL1_PIN, METAL1_TEXT, PR_BOUNDARY, box, layer, units
+from yardsizer.layout.geometry import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PR_BOUNDARY, box, layer, units
 
 WIDTH = 1.92
 HEIGHT = 5.04
@@ -48,6 +48,10 @@ def cell_with(pin_boxes, width=WIDTH, boundary=True):
         centre = db.Point(units((left + right) / 2), units((bottom + top) / 2))
         cell.shapes(layer(layout, METAL1_TEXT)).insert(db.Text(net, db.Trans(centre)))
     return layout, cell
+
+
+def with_metal2(layout, cell, shape):
+    cell.shapes(layer(layout, METAL2)).insert(box(*shape))
 
 
 def via_box(x, y, half_x, half_y):
@@ -224,3 +228,25 @@ def test_garbled_file(tmp_path, drawn, kit_rules):
     path.write_bytes(b"not a stream file")
     with pytest.raises(pins.PinError, match="can't be read"):
         pins.check_file(path, "ys_test", ["A"], drawn, kit_rules)
+
+
+# THE CELL'S OWN METAL2
+# A Metal2 trunk inside the cell keeps the Metal2 space from the Metal2 of a Via1 at the pin's site, which
+# is taken as the square that holds the endcap on all four sides.
+@pytest.mark.parametrize("direction", ["beside", "above"])
+@pytest.mark.parametrize("inside, usable", [(0.0, True), (STEP, False)])
+def test_metal2_trunk_near_the_via_site(drawn, kit_rules, track, direction, inside, usable):
+    half_x, half_y = enclosure(kit_rules)
+    x, y = track(2), 2.0
+    reach = kit_rules["V1.a"] / 2 + kit_rules["Vn.c1"] + kit_rules["Mn.b"] - inside
+    layout, cell = cell_with({"A": [via_box(x, y, half_x, half_y)]})
+    if direction == "beside":
+        trunk = (x + reach, y - 0.1, x + reach + 0.8, y + 0.1)
+    else:
+        trunk = (x - 0.4, y + reach, x + 0.4, y + reach + 0.2)
+    with_metal2(layout, cell, trunk)
+    if usable:
+        assert pins.check(layout, cell, ["A"], drawn, kit_rules)["A"] == pytest.approx((x, y))
+    else:
+        with pytest.raises(pins.PinError, match="pin A can't hold"):
+            pins.check(layout, cell, ["A"], drawn, kit_rules)

@@ -184,9 +184,9 @@ def draw_views(name, entry, out, kit_template, kit_rules, typical=None):
 
     raw = out / "draw" / f"{name}.gds"
     if circuit.devices:
-        draw.draw_circuit(circuit, slots_of(name, entry, circuit), raw, kit_template, kit_rules)
+        drawing = draw.draw_circuit(circuit, slots_of(name, entry, circuit), raw, kit_template, kit_rules)
     else:
-        draw.draw_empty(circuit, entry.get("sites", 1), raw, kit_template)
+        drawing = draw.draw_empty(circuit, entry.get("sites", 1), raw, kit_template)
     # A fill carries no ties, so that it differs from ys_tap_1; its neighbours tie its wells.
     fill = entry.get("function") == "fill"
     final = out / "gds" / f"{name}.gds"
@@ -210,7 +210,7 @@ def draw_views(name, entry, out, kit_template, kit_rules, typical=None):
     else:
         model = verilog.write_no_logic(name)
     write(out / "verilog" / f"{name}.v", model)
-    return width, sites
+    return width, sites, drawing.metal2
 
 
 def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False, typical=None):
@@ -222,7 +222,7 @@ def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False, 
     stage = out / STAGE / name
     shutil.rmtree(stage, ignore_errors=True)
     try:
-        width, sites = draw_views(name, entry, stage, kit_template, kit_rules, typical)
+        width, sites, metal2 = draw_views(name, entry, stage, kit_template, kit_rules, typical)
         staged = view_paths(name, stage)
         missing = [str(path.relative_to(stage)) for path in staged if not path.is_file()]
         if missing:
@@ -239,7 +239,7 @@ def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False, 
         raise
     finally:
         shutil.rmtree(stage, ignore_errors=True)
-    return width, sites
+    return width, sites, metal2
 
 
 def located(error, name, table_path):
@@ -298,15 +298,17 @@ def build(names=None, table_path=cells.CELLS_FILE, out=BUILD, keep_going=False):
             continue
         start = time.monotonic()
         try:
-            width, sites = build_cell(name, table[name], out, kit_template, kit_rules, keep_schematic=keep_going,
-                                      typical=typical)
+            width, sites, metal2 = build_cell(name, table[name], out, kit_template, kit_rules, keep_schematic=keep_going,
+                                              typical=typical)
         except InputError as error:
             if not keep_going:
                 raise BuildError(located(error, name, table_path)) from None
             print(f"{name}: NOT BUILT: {located(error, name, table_path)}", flush=True)
             continue
         where = ", ".join(f"{net} at x = {x:.2f}" for net, (x, _) in sorted(sites.items()))
-        print(f"{name}: {width:.2f} um wide, {time.monotonic() - start:.1f} s{'; pins ' + where if where else ''}", flush=True)
+        trunks = ", ".join(f"{net} {area:.3f}" for net, area in metal2.items())
+        print(f"{name}: {width:.2f} um wide, Metal2 {sum(metal2.values()):.3f} um2{' (' + trunks + ')' if trunks else ''}, "
+              f"{time.monotonic() - start:.1f} s{'; pins ' + where if where else ''}", flush=True)
 
 
 def views():

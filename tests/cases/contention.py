@@ -168,8 +168,12 @@ def main(cell, description, arguments=None, stacks=()):
         results, faults = probe(cell, entry, corners)
     except (ProbeError, cells.CellError) as error:
         sys.exit(f"probe failed: {error}")
+    report(len(corners), started, results, faults)
 
-    print(f"\n{len(corners)} ngspice runs in {time.perf_counter() - started:.1f} s")
+
+def report(runs, started, results, faults):
+    """The closing lines of a probe's command; exits with the faults if there are any."""
+    print(f"\n{runs} ngspice runs in {time.perf_counter() - started:.1f} s")
     if results:
         margin, corner, fight = least_margin(results)
         print(f"least margin {margin:.0f} mV ({fight} at {corner})")

@@ -12,7 +12,8 @@ from yardsizer import styles
 from yardsizer import template as cell_template
 from yardsizer.errors import InputError, shown
 from yardsizer.layout import pins
-from yardsizer.layout.geometry import ACTIV, CONT, DBU, GATPOLY, METAL1, METAL1_TEXT, box, layer, units, write_gds
+from yardsizer.layout.geometry import (ACTIV, CONT, DBU, GATPOLY, METAL1, METAL1_TEXT, METAL2, VIA1, box, layer, units,
+                                       write_gds)
 
 GRID = 0.005
 ROWS = ("n", "p")
@@ -20,6 +21,9 @@ SUPPLY = {"n": "VSS", "p": "VDD"}
 PIN_REACH = 2               # Metal2 tracks tried on each side of a pin's own terminals
 PASSES = 12                 # pin pushes before the drawing gives up
 CHOICES = 2000              # sets of pin tracks tried in one frame
+TRUNKS = 2                  # Metal2 trunks the search may give one cell
+SPREAD = 2                  # relaxed level at which neighbouring gate columns keep room for two poly pads abreast
+WIRE_TRIES = 2000           # track sets whose Metal2 is tried in one frame and choice of pin tracks
 
 
 class DrawError(InputError):
@@ -260,6 +264,8 @@ class Cell:
             bounds += spacing
         for left, right in zip(self.columns, self.columns[1:]):
             room = max(self.pad + rules["Gat.b"] + self.length(right) / 2, self.length(left) / 2 + rules["Gat.b"] + self.pad)
+            if relaxed >= SPREAD:
+                room = max(room, 2 * self.pad + rules["Gat.b"])
             bounds.append((left, right, room))
 
         # COLUMN POSITIONS
@@ -314,6 +320,8 @@ class Net:
     stubs: dict = field(default_factory=lambda: {"n": [], "p": []})   # x of contact columns
     pads: list = field(default_factory=list)                           # (column, x)
     pin: bool = False
+    metal2: bool = False        # one Metal1 landing of a net whose trunk runs on Metal2, with a Via1 at via
+    via: float = 0.0
     lo: float = 0.0
     hi: float = 0.0
 
@@ -328,9 +336,12 @@ class Route:
     pins: dict                  # net -> (x, y) of its via site
     nets: dict
     bridged: frozenset = frozenset()
+    landing: dict = field(default_factory=dict)    # (net, x of a stub or pad) -> its landing, on a Metal2 trunk
+    wires: dict = field(default_factory=dict)      # net -> Metal2 rectangles (left, bottom, right, top)
 
-    def y(self, net, row):
-        return self.tracks[self.track[part_name(net, row, self.bridged)]]
+    def y(self, net, row, x):
+        name = self.landing.get((net, round(x, 3)), part_name(net, row, self.bridged))
+        return self.tracks[self.track[name]]
 
 
 def bridges(cell):
@@ -343,13 +354,21 @@ def bridges(cell):
 
 
 class Router:
-    def __init__(self, cell, frame, bridged=frozenset()):
+    def __init__(self, cell, frame, bridged=frozenset(), metal2=frozenset()):
         self.cell = cell
         self.frame = frame
         self.bridged = frozenset(bridged)
+        self.metal2 = frozenset(metal2)
         rules = cell.rules
         self.space = rules["M1.b"]
         self.pad_space = 2 * cell.pad + rules["Gat.b"]
+        # A Metal2 trunk encloses its Via1s by Mn.c across and by an endcap along. The rule file has no
+        # Metal2 endcap (M2.c1 of the layout rules); its Vn.c1, the endcap that the metal above takes
+        # one level up, has the same 0.05 um, as has the technology LEF's Via1 enclosure above.
+        self.wire = metal2_height(rules)
+        self.wire_end = rules["V1.a"] / 2 + rules["Vn.c1"]                     # half a Via1's Metal2, either way
+        self.wire_space = rules["Mn.b"]
+        self.wire_area = rules["Mn.d"]
         self.split = {}                 # column -> (n gate trunk, p gate trunk)
         nets = {}
 
@@ -371,6 +390,8 @@ class Router:
             net(name)
         self.nets = nets
         self.crossed = []
+        self.landing = {}               # (net, x) -> landing, for the stubs and pads of a Metal2 trunk
+        self.undrawable = [name for name in sorted(self.metal2) if not self.divide(name)]
 
         # TRACKS
         top = {row: max([terminal.height for terminal in frame.terminals if terminal.row == row]
@@ -381,6 +402,14 @@ class Router:
         high = cell.height - cell.offset - top["p"] - margin
         pitch = snap_up(cell.trunk + self.space)
         self.tracks = [round(low + index * pitch, 3) for index in range(int((high - low) / pitch + 1e-6) + 1)] if high >= low else []
+        # Heights of a Metal2 trunk: the tracks, and the same pitch on over the rows while the trunk keeps the
+        # Metal2 space from a band as wide as each rail, where the block's supply vias land.
+        rail = cell.template["rails"]["width"] / 2 + self.wire_space + self.wire / 2
+        self.levels = list(self.tracks)
+        if self.tracks:
+            for step in range(1, len(self.tracks) + 1):
+                self.levels += [y for y in (round(self.tracks[0] - step * pitch, 3), round(self.tracks[-1] + step * pitch, 3))
+                                if rail - 1e-9 <= y <= cell.height - rail + 1e-9]
 
     def extent(self, net, pin_x=None, grow="both"):
         cell = self.cell
@@ -403,6 +432,129 @@ class Router:
                 low -= snap_up(missing / 2)
                 high += snap_up(missing / 2)
         return round(low, 3), round(high, 3)
+
+    def reach(self, net):
+        """(lo, hi) of a trunk that joins only a net's own stubs and pads, before any growth."""
+        cell = self.cell
+        spans = [(x - cell.strap, x + cell.strap) for row in ROWS for x in net.stubs[row]]
+        spans += [(x - cell.pad_metal, x + cell.pad_metal) for _, x in net.pads]
+        if not spans:
+            return self.extent(net)
+        return min(low for low, _ in spans), max(high for _, high in spans)
+
+    def landings(self, net):
+        """Metal1 on a track where a Metal2 trunk meets its net: (lo, hi, via x, has a strap), merged where
+        closer than the Metal1 space, a piece without a strap grown to the least Metal1 area. None if a piece
+        can't keep half the Metal1 space from the cell's edges."""
+        cell = self.cell
+        found = [(x - max(cell.strap, cell.via), x + max(cell.strap, cell.via), x, True) for row in ROWS for x in net.stubs[row]]
+        found += [(x - max(cell.pad_metal, cell.via), x + max(cell.pad_metal, cell.via), x, False) for _, x in net.pads]
+        edge = self.space / 2
+        least = cell.rules["M1.d"] / cell.trunk
+        walls = [(left, right) for name, left, right in self.through() if self.nets[name].base != net.base]
+        pieces = sorted(found)
+        for _ in range(len(found) + 1):
+            merged = []
+            for low, high, via, strap in sorted(pieces):
+                if merged and low - merged[-1][1] < self.space - 1e-9:
+                    before = merged[-1]
+                    merged[-1] = (before[0], max(before[1], high), min(before[2], via), before[3] or strap)
+                else:
+                    merged.append((low, high, via, strap))
+            grown = []
+            for low, high, via, strap in merged:
+                if not strap and high - low < least - 1e-9:
+                    # to both sides, or else to the one side that keeps clear of another net's wall of stubs
+                    missing = snap_up(least - (high - low))
+                    half = snap_up(missing / 2)
+                    ways = [(low - half, high + half), (low, high + missing), (low - missing, high)]
+                    low, high = next((way for way in ways if edge - 1e-9 <= way[0] and way[1] <= self.frame.width - edge + 1e-9
+                                      and not any(way[0] - self.space < right - 1e-9 and way[1] + self.space > left + 1e-9
+                                                  for left, right in walls)), ways[0])
+                grown.append((round(low, 3), round(high, 3), via, strap))
+            if grown == pieces:
+                break
+            pieces = grown
+        if any(low < edge - 1e-9 or high > self.frame.width - edge + 1e-9 for low, high, _, _ in pieces):
+            return None
+        return pieces
+
+    def divide(self, name):
+        """Put a net's trunk on Metal2: each of its Metal1 landings becomes a net of its own with a track of its
+        own, which the Metal2 joins. False where the net can't be drawn so."""
+        net = self.nets.get(name)
+        if net is None or net.pin or name in self.bridged:
+            return False
+        pieces = self.landings(net)
+        if pieces is None or len(pieces) < 2:
+            return False
+        del self.nets[name]
+        for index, (low, high, via, _) in enumerate(pieces):
+            part = Net(f"{name}#{index}", name, metal2=True, via=via, lo=low, hi=high)
+            for row in ROWS:
+                part.stubs[row] = [x for x in net.stubs[row] if low <= x <= high]
+            part.pads = [(column, x) for column, x in net.pads if low <= x <= high]
+            for x in [x for row in ROWS for x in part.stubs[row]] + [x for _, x in part.pads]:
+                self.landing[name, round(x, 3)] = part.name
+            for column, x in part.pads:
+                if column in self.split:
+                    self.split[column] = tuple(part.name if trunk == name else trunk for trunk in self.split[column])
+            self.nets[part.name] = part
+        return True
+
+    def clear(self, first, second):
+        """Whether two rectangles (left, bottom, right, top) keep the Metal2 space, measured along x or y."""
+        across = max(second[0] - first[2], first[0] - second[2])
+        along = max(second[1] - first[3], first[1] - second[3])
+        return max(across, along) >= self.wire_space - 1e-9
+
+    def site_box(self, x, y):
+        """The Metal2 of a Via1 at a pin's via site, in either orientation."""
+        return (x - self.wire_end, y - self.wire_end, x + self.wire_end, y + self.wire_end)
+
+    def wires(self, track, sites):
+        """Metal2 rectangles of each net whose trunk runs on Metal2, for these tracks of its landings and
+        these pin via sites; None where none keeps the Metal2 space.
+
+        The trunk runs along the track that needs the least Metal2 to reach every landing, with a drop
+        along each Via1's own track from any landing on another.
+        """
+        options = {}
+        boxes = [self.site_box(x, self.tracks[track[name]]) for name, x in sites.items()]
+        edge = self.wire_space / 2
+        half = self.wire / 2
+        least = self.wire_area / self.wire
+        for base in sorted(self.metal2):
+            vias = sorted((net.via, self.tracks[track[name]]) for name, net in self.nets.items() if net.base == base and net.metal2)
+            low = min(x for x, _ in vias) - self.wire_end
+            high = max(x for x, _ in vias) + self.wire_end
+            if high - low < least - 1e-9:
+                missing = snap_up((least - (high - low)) / 2)
+                low, high = low - missing, high + missing
+                shift = max(0.0, edge - low) - max(0.0, high - (self.frame.width - edge))
+                low, high = low + shift, high + shift
+            if low < edge - 1e-9 or high > self.frame.width - edge + 1e-9:
+                return None
+            found = []
+            for y in self.levels:
+                shapes = [(round(low, 3), round(y - half, 3), round(high, 3), round(y + half, 3))]
+                for x, via_y in vias:
+                    if abs(via_y - y) > 1e-9:
+                        end = self.wire_end if via_y > y else -self.wire_end
+                        shapes.append((round(x - half, 3), round(min(y, via_y + end), 3),
+                                       round(x + half, 3), round(max(y, via_y + end), 3)))
+                length = sum(abs(via_y - y) for _, via_y in vias)
+                if all(self.clear(shape, other) for shape in shapes for other in boxes):
+                    found.append((length, y, shapes))
+            if not found:
+                return None
+            options[base] = [shapes for _, _, shapes in sorted(found)]
+        bases = sorted(options)
+        for shapes in itertools.product(*(options[base] for base in bases)):
+            if all(self.clear(first, second) for one, other in itertools.combinations(shapes, 2)
+                   for first in one for second in other):
+                return dict(zip(bases, shapes))
+        return None
 
     def through(self):
         """x spans closed to every other net: a stub from each row of one net, close enough to overlap in x."""
@@ -442,9 +594,14 @@ class Router:
                     break
         return [(name, x, grow) for _, x, grow, name in sorted(options)]
 
-    def constraints(self, spans):
-        """Pairwise rules on track indices: a function of (track of a, track of b) for each pair of nets."""
+    def constraints(self, spans, sites=None):
+        """Pairwise rules on track indices: a function of (track of a, track of b) for each pair of nets.
+
+        sites gives the x of each pin's via site by trunk, which the Via1 of a Metal2 trunk's landing keeps
+        the Metal2 space from.
+        """
         cell = self.cell
+        sites = sites or {}
         names = sorted(spans)
         rules = {}
 
@@ -452,9 +609,18 @@ class Router:
             return first[0] - gap < second[1] - 1e-9 and first[1] + gap > second[0] + 1e-9
 
         for a, b in itertools.combinations(names, 2):
-            if self.nets[a].base == self.nets[b].base:
-                continue
             checks = []
+            if self.nets[a].base == self.nets[b].base:
+                # Two landings of one Metal2 trunk: their gate pads share a track, or keep the poly space.
+                if self.nets[a].metal2 and self.nets[b].metal2:
+                    for _, xa in self.nets[a].pads:
+                        for _, xb in self.nets[b].pads:
+                            if abs(xa - xb) < self.pad_space - 1e-9:
+                                checks.append(lambda ta, tb: ta == tb
+                                              or abs(self.tracks[ta] - self.tracks[tb]) >= self.pad_space - 1e-9)
+                if checks:
+                    rules[a, b] = checks
+                continue
             if overlaps(spans[a], spans[b], self.space):
                 checks.append(lambda ta, tb: ta != tb)
             for first, second, sign in ((a, b, 1), (b, a, -1)):
@@ -478,34 +644,65 @@ class Router:
                         checks.append(lambda ta, tb: self.tracks[tb] - self.tracks[ta] >= self.pad_space - 1e-9)
                     else:
                         checks.append(lambda ta, tb: self.tracks[ta] - self.tracks[tb] >= self.pad_space - 1e-9)
+            # The Metal2 of a landing's Via1 against that of another trunk's Via1 or of a pin's via site
+            vias = [(self.nets[name].via if self.nets[name].metal2 else sites.get(name)) for name in (a, b)]
+            if (self.nets[a].metal2 or self.nets[b].metal2) and None not in vias:
+                if abs(vias[0] - vias[1]) < 2 * self.wire_end + self.wire_space - 1e-9:
+                    checks.append(lambda ta, tb: abs(self.tracks[ta] - self.tracks[tb]) >= 2 * self.wire_end + self.wire_space - 1e-9)
             if checks:
                 rules[a, b] = checks
         return rules
 
-    def assign(self, spans):
+    def allowed(self, spans, sites=None):
+        """The pairs of tracks that each pair of nets may take, both ways round: {(a, b): {(track a, track b)}}."""
+        tracks = range(len(self.tracks))
+        found = {}
+        for (a, b), checks in self.constraints(spans, sites).items():
+            pairs = {(ta, tb) for ta in tracks for tb in tracks if all(check(ta, tb) for check in checks)}
+            found[a, b] = pairs
+            found[b, a] = {(tb, ta) for ta, tb in pairs}
+        return found
+
+    def assign(self, spans, sites=None, wired=True):
+        """Tracks of every net that keep the pairwise rules, and the Metal2 that joins the landings of each
+        Metal2 trunk; (None, None) where there are none within WIRE_TRIES tries of the Metal2.
+
+        Nets take tracks longest first, lowest track first; each choice strikes the tracks it rules out
+        for the nets still to come, and a net left with none ends that branch. Unless wired, the Metal2 is
+        not sought.
+        """
         names = sorted(spans, key=lambda name: (spans[name][0] - spans[name][1], name))
-        rules = self.constraints(spans)
+        allowed = self.allowed(spans, sites)
+        after = {name: [other for other in names[index + 1:] if (name, other) in allowed] for index, name in enumerate(names)}
         chosen = {}
+        tries = [0]
 
-        def fits(name, track):
-            for other, other_track in chosen.items():
-                key, pair = ((name, other), (track, other_track)) if (name, other) in rules else ((other, name), (other_track, track))
-                if not all(check(*pair) for check in rules.get(key, [])):
-                    return False
-            return True
-
-        def search(index):
+        def search(index, domains):
             if index == len(names):
-                return True
-            for track in range(len(self.tracks)):
-                if fits(names[index], track):
-                    chosen[names[index]] = track
-                    if search(index + 1):
-                        return True
-                    del chosen[names[index]]
-            return False
+                if not self.metal2 or not wired:
+                    return {}
+                tries[0] += 1
+                return self.wires(chosen, sites or {}) if tries[0] <= WIRE_TRIES else None
+            name = names[index]
+            for track in domains[name]:
+                left = dict(domains)
+                for other in after[name]:
+                    pairs = allowed[name, other]
+                    left[other] = [option for option in left[other] if (track, option) in pairs]
+                    if not left[other]:
+                        break
+                else:
+                    chosen[name] = track
+                    found = search(index + 1, left)
+                    if found is not None:
+                        return found
+                    del chosen[name]
+                if tries[0] > WIRE_TRIES:
+                    return None
+            return None
 
-        return dict(chosen) if search(0) else None
+        wires = search(0, {name: list(range(len(self.tracks))) for name in names})
+        return (dict(chosen), wires) if wires is not None else (None, None)
 
     def crossings(self, spans):
         """Pairs of nets that no two tracks can serve, as each one's trunk passes the other's stub."""
@@ -516,7 +713,7 @@ class Router:
 
     def route(self):
         """A Route, or the pins that could get no distinct Metal2 track."""
-        if not self.tracks:
+        if not self.tracks or self.undrawable:
             return None, []
         ordered = sorted({net.base for net in self.nets.values() if net.pin})
         options = {base: self.pin_options(base) for base in ordered}
@@ -525,21 +722,31 @@ class Router:
             return None, starved
         matched = False
         tried = None
-        choices = itertools.product(*(options[base] for base in ordered))
+        # Every choice of pin tracks only widens the trunks of the pins, so where the nets can't take tracks
+        # with each trunk as short as its own stubs and pads allow, no choice can.
+        bare = {name: (net.lo, net.hi) if net.metal2 else self.reach(net) for name, net in self.nets.items()}
+        feasible = self.assign(bare, wired=False)[0] is not None
+        choices = itertools.product(*(options[base] for base in ordered)) if feasible else iter([])
         for choice in itertools.islice(choices, CHOICES):
             if len({x for _, x, _ in choice}) < len(choice):
                 continue
             matched = True
             chosen = {name: (x, grow) for name, x, grow in choice}
-            spans = {name: self.extent(net, *chosen.get(name, (None, "both"))) for name, net in self.nets.items()}
+            spans = {name: (net.lo, net.hi) if net.metal2 else self.extent(net, *chosen.get(name, (None, "both")))
+                     for name, net in self.nets.items()}
             tried = tried or spans
-            track = self.assign(spans)
+            track, wires = self.assign(spans, {name: x for name, (x, _) in chosen.items()})
             if track is not None:
                 for name, net in self.nets.items():
                     net.lo, net.hi = spans[name]
                 sites = {self.nets[name].base: (x, self.tracks[track[name]]) for name, (x, _) in chosen.items()}
-                return Route(self.tracks, track, sites, self.nets, self.bridged), []
-        if not matched:
+                return Route(self.tracks, track, sites, self.nets, self.bridged, dict(self.landing), wires), []
+        if not feasible:
+            choice = next(itertools.product(*(options[base] for base in ordered)), ())
+            chosen = {name: (x, grow) for name, x, grow in choice}
+            tried = {name: (net.lo, net.hi) if net.metal2 else self.extent(net, *chosen.get(name, (None, "both")))
+                     for name, net in self.nets.items()}
+        elif not matched:
             return None, ordered
         self.crossed = self.crossings(tried)
         return None, []
@@ -647,12 +854,12 @@ def draw_poly(canvas, cell, frame, route):
             canvas.rect(GATPOLY, x - line, ends["n", column], x + line, ends["p", column])
         else:
             for row, net in gates.items():
-                y = route.y(net, row)
+                y = route.y(net, row, x)
                 if row == "n":
                     canvas.rect(GATPOLY, x - line, ends["n", column], x + line, y)
                 else:
                     canvas.rect(GATPOLY, x - line, y, x + line, ends["p", column])
-        pads = sorted({route.y(net, row) for row, net in gates.items()})
+        pads = sorted({route.y(net, row, x) for row, net in gates.items()})
         for y in pads:
             canvas.rect(GATPOLY, x - cell.pad, y - cell.pad, x + cell.pad, y + cell.pad)
             canvas.rect(CONT, x - half, y - half, x + half, y + half)
@@ -660,10 +867,14 @@ def draw_poly(canvas, cell, frame, route):
         if len(pads) == 2 and gates["n"] == gates["p"] and pads[1] - pads[0] < 2 * cell.pad + rules["Gat.b"] - 1e-9:
             canvas.rect(GATPOLY, x - cell.pad, pads[0], x + cell.pad, pads[1])
 
-    # Bridge pads of one net that sit closer than the poly space.
+    # Bridge pads of one net on one track that sit closer than the poly space.
+    on_track = {}
     for net in route.nets.values():
-        pads = sorted(x for _, x in net.pads)
-        y = route.tracks[route.track[net.name]] if net.pads else 0.0
+        for _, x in net.pads:
+            on_track.setdefault((net.base, route.track[net.name]), []).append(x)
+    for (_, track), pads in sorted(on_track.items()):
+        y = route.tracks[track]
+        pads.sort()
         for first, second in zip(pads, pads[1:]):
             if second - first - 2 * cell.pad < rules["Gat.b"] - 1e-9:
                 canvas.rect(GATPOLY, first, y - cell.pad, second, y + cell.pad)
@@ -683,15 +894,33 @@ def draw_metal(canvas, cell, frame, route):
             else:
                 top = cell.height
         else:
-            y = route.y(terminal.net, terminal.row)
+            y = route.y(terminal.net, terminal.row, terminal.x)
             if terminal.row == "n":
                 top = max(top, y + cell.trunk / 2)
             else:
                 bottom = min(bottom, y - cell.trunk / 2)
         canvas.rect(METAL1, terminal.x - cell.strap, bottom, terminal.x + cell.strap, top)
+    half_via = rules["V1.a"] / 2
     for net in route.nets.values():
         y = route.tracks[route.track[net.name]]
         canvas.rect(METAL1, net.lo, y - cell.trunk / 2, net.hi, y + cell.trunk / 2)
+        if net.metal2:
+            canvas.rect(VIA1, net.via - half_via, y - half_via, net.via + half_via, y + half_via)
+    for shapes in route.wires.values():
+        for shape in shapes:
+            canvas.rect(METAL2, *shape)
+
+
+def metal2_area(shapes):
+    """Area in um2 of the union of a trunk's Metal2 rectangles."""
+    region = db.Region()
+    for shape in shapes:
+        region.insert(box(*shape))
+    return region.merged().area() * DBU * DBU
+
+
+def metal2_height(rules):
+    return max(rules["Mn.a"], rules["V1.a"] + 2 * rules["Mn.c"])
 
 
 def rails(canvas, width, template):
@@ -707,46 +936,72 @@ class Drawing:
     width: float
     pins: dict                  # net -> (x, y) of its via site
     tracks: dict                # net -> y of its trunk
+    metal2: dict = field(default_factory=dict)     # net -> area in um2 of its Metal2 trunk
 
 
-def plan(circuit, slots, template, rules):
+def wire_candidates(cell):
+    """Nets whose trunk may run on Metal2: those inside the cell, neither a pin nor a supply."""
+    nets = {net for row in ROWS for slot in cell.slots[row].values() for net in (slot.left, slot.right, slot.device.gate)}
+    return sorted(net for net in nets if net not in cell.circuit.ports and net not in SUPPLY.values())
+
+
+def fewest(found):
+    """The frame to draw: fewest Metal2 trunks, then the narrowest, then unrelaxed, fewest extra sites and
+    bridges, then the least Metal2."""
+    return min(found, key=lambda item: item[:6])
+
+
+def plan(circuit, slots, template, rules, trunks=TRUNKS):
     """The narrowest frame that routes; a starved pin pushes its gate column onto the next Metal2 track.
 
     Nets are bridged through their own gate only where no frame routes without, fewest bridges first.
+    A net's trunk runs on Metal2 only where no frame routes on Metal1 alone, fewest such trunks first,
+    at most trunks of them.
     """
     cell = Cell(circuit, slots, template, rules)
     candidates = bridges(cell)
     found = []
     crossed = set()
-    for count in range(len(candidates) + 1):
-        for bridged in itertools.combinations(candidates, count):
-            found += frames(cell, frozenset(bridged), crossed)
+    for count in range(trunks + 1):
+        for metal2 in itertools.combinations(wire_candidates(cell), count):
+            for bridge_count in range(len(candidates) + 1):
+                before = len(found)
+                for bridged in itertools.combinations(candidates, bridge_count):
+                    if not set(bridged) & set(metal2):
+                        found += frames(cell, frozenset(bridged), crossed, frozenset(metal2))
+                if len(found) > before:
+                    break
         if found:
             break
     if not found:
         why = "; ".join(f"{a} and {b} cross" for a, b in sorted(crossed))
-        raise DrawError(f"{circuit.name}: no Metal1 routing found between the rows for this placement"
-                        + (f" ({why}: one layer can't connect both)" if why else ""))
-    _, relaxed, _, _, frame, route = min(found, key=lambda item: item[:4])
+        layers = "Metal1 alone" if trunks == 0 else f"up to {trunks} Metal2 trunk{'s' if trunks > 1 else ''}"
+        raise DrawError(f"{circuit.name}: no routing found between the rows for this placement with {layers}"
+                        + (f" ({why} on Metal1)" if why else ""))
+    _, _, relaxed, _, _, _, frame, route = fewest(found)
     cell.relaxed = relaxed
     return cell, frame, route
 
 
-def frames(cell, bridged, crossed):
-    """(width, relaxed, extra sites, bridges, frame, route) of every frame that routes with these bridges."""
+def frames(cell, bridged, crossed, metal2=frozenset()):
+    """(Metal2 trunks, width, relaxed, extra sites, bridges, Metal2 length, frame, route) of every frame that
+    routes with these bridges and Metal2 trunks."""
     pitch = cell.template["tracks"]["metal2"]["pitch"]
     offset = cell.template["tracks"]["metal2"]["offset"]
     found = []
-    for relaxed in (False, True):
+    for relaxed in (0, 1, SPREAD):
+        if relaxed == SPREAD and found:
+            break
         for extra in (0, 1):
             forced = {}
             for _ in range(PASSES):
                 frame = cell.frame(forced, relaxed, extra)
-                router = Router(cell, frame, bridged)
+                router = Router(cell, frame, bridged, metal2)
                 route, starved = router.route()
                 crossed.update(router.crossed)
                 if route is not None:
-                    found.append((frame.width, relaxed, extra, sorted(bridged), frame, route))
+                    length = round(sum(metal2_area(shapes) for shapes in route.wires.values()), 4)
+                    found.append((len(metal2), frame.width, relaxed, extra, sorted(bridged), length, frame, route))
                     break
                 columns = [column for column in cell.columns for name in starved[-1:]
                            if any(slot.device.gate == name for row in ROWS if (slot := cell.slots[row].get(column)))]
@@ -772,7 +1027,8 @@ def draw_circuit(circuit, slots, target, template=None, rules=None):
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     write_gds(canvas.layout, target)
     tracks = {name: route.tracks[index] for name, index in route.track.items()}
-    return Drawing(frame.width, dict(route.pins), tracks)
+    metal2 = {net: round(metal2_area(shapes), 4) for net, shapes in sorted(route.wires.items())}
+    return Drawing(frame.width, dict(route.pins), tracks, metal2)
 
 
 def draw_empty(circuit, sites, target, template=None):

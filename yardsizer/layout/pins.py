@@ -5,7 +5,7 @@ import klayout.db as db
 from yardsizer import rules as kit_rules
 from yardsizer import template as cell_template
 from yardsizer.errors import InputError
-from yardsizer.layout.geometry import METAL1, METAL1_PIN, METAL1_TEXT, PR_BOUNDARY, layer, region
+from yardsizer.layout.geometry import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PR_BOUNDARY, layer, region
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -64,6 +64,17 @@ def boundary(layout, cell):
     return shapes.bbox()
 
 
+def crowded(metal2, x, y, via, rules, dbu):
+    """Whether the cell's own Metal2 comes within the Metal2 space of a Via1's Metal2 at (x, y).
+
+    The block router may turn that Via1 either way, so its Metal2 is taken as the square that holds the
+    endcap on all four sides; the rule file has no Metal2 endcap of Via1, and its Vn.c1 has the same value.
+    """
+    half = via // 2 + round(rules["Vn.c1"] / dbu)
+    reach = half + round(rules["Mn.b"] / dbu) - 1
+    return not metal2.interacting(db.Region(db.Box(x - reach, y - reach, x + reach, y + reach))).is_empty()
+
+
 def access(layout, cell, net, template, rules):
     dbu = layout.dbu
     via = round(rules["V1.a"] / dbu)
@@ -74,6 +85,7 @@ def access(layout, cell, net, template, rules):
     grid = round(cell_template.GRID / dbu)
     pin = pin_region(layout, cell, net)
     edges = boundary(layout, cell)
+    metal2 = region(cell, layout, METAL2).merged()
 
     sites = []
     for x in tracks(template, edges.left, edges.right, dbu):
@@ -85,6 +97,8 @@ def access(layout, cell, net, template, rules):
         # middle of the longest range, on the manufacturing grid
         low, high = max(ranges, key=lambda span: (span[1] - span[0], -span[0]))
         y = low + (high - low) // 2 // grid * grid
+        if crowded(metal2, x, y, via, rules, dbu):
+            continue
         sites.append((round(x * dbu, 6), round(y * dbu, 6)))
     return sorted(sites)
 

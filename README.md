@@ -37,17 +37,20 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 
 ## Cells
 
-| cell | function | placement | width (um) | area (um2) |
-|---|---|---|---|---|
-| ys_th22_1 | semi-static TH22, set AB, keeper NMOS 0.30/0.58 um | lclayout | 3.36 | 16.93 |
-| ys_th23w2_1 | semi-static TH23w2, set A + BC, keeper NMOS 0.15/0.58 um | lclayout | 4.32 | 21.77 |
-| ys_th22d_1 | differential TH22, set AB, reset A_N B_N, outputs Z and Z_N | lclayout | 4.32 | 21.77 |
-| ys_inv_1 | inverter | lclayout | 1.44 | 7.26 |
-| ys_tap_1 | ties only | none | 0.48 | 2.42 |
-| ys_fill_1 | rails, NWell and pSD | none | 0.48 | 2.42 |
-| ys_fill_2 | rails, NWell and pSD | none | 0.96 | 4.84 |
+| cell | function | placement | width (um) | area (um2) | Metal2 (um2) |
+|---|---|---|---|---|---|
+| ys_th22_1 | semi-static TH22, set AB, keeper NMOS 0.30/0.58 um | lclayout | 3.36 | 16.93 | 0 |
+| ys_th23w2_1 | semi-static TH23w2, set A + BC, keeper NMOS 0.15/0.58 um | lclayout | 4.32 | 21.77 | 0 |
+| ys_th23_1 | semi-static TH23, set AB + AC + BC, keeper NMOS 0.15/0.58 um | lclayout | 5.76 | 29.03 | 0.382 |
+| ys_th33_1 | semi-static TH33, set ABC, keeper NMOS 0.15/0.58 um | lclayout | 3.84 | 19.35 | 0 |
+| ys_thand0_1 | semi-static THand0, set AB + BC + AD, reset PMOS 1.25 um, keeper NMOS 0.15/0.58 um | lclayout | 5.76 | 29.03 | 3.287 |
+| ys_th22d_1 | differential TH22, set AB, reset A_N B_N, outputs Z and Z_N | lclayout | 4.32 | 21.77 | 0 |
+| ys_inv_1 | inverter | lclayout | 1.44 | 7.26 | 0 |
+| ys_tap_1 | ties only | none | 0.48 | 2.42 | 0 |
+| ys_fill_1 | rails, NWell and pSD | none | 0.48 | 2.42 | 0 |
+| ys_fill_2 | rails, NWell and pSD | none | 0.96 | 4.84 | 0 |
 
-ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, and for the fill cells at commit 87247e6. Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins.
+ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit CIRUN, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins. Those of ys_th23_1, ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. The least margin is 307 mV for ys_th23_1 (reset at fs), 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
 
 The fill cells carry the template's NWell and pSD, so that any gap that they fill keeps NW.b and pSD.k, but no ties. Every other cell carries its own, and a fill with ties would be ys_tap_1 again. Their LEF class is CORE SPACER, as for the kit's fill cells. Like the tap, they have no logic, and signoff runs a stated bench on them in its place (benches/fill.sp, the current from VDD to VSS of each, at most 1 nA).
 
@@ -76,24 +79,29 @@ draw.py draws and routes every cell from its schematic and that placement. There
 - its 0.26 um pin pads can't hold a Via1 with the V1.c1 enclosure;
 - on a 1.0 um keeper gate its own LVS failed.
 
-draw.py places the gate columns at the kit's least spacings and draws each device at the schematic's W and L. A device narrower than a contact's Activ gets a dogbone diffusion, and the wider Activ steps back Gat.d from a narrower gate. Every diffusion position gets as many contacts as fit. Nets between the rows are routed on Metal1 alone, each as one horizontal trunk on a channel track with straps from the contacts, and each signal pin holds a Via1 on its own Metal2 track (x = 0.48k um). When a pin can't reach a free track, its gate column moves onto the next one. Where one trunk a net can't route, because a net joins the two rows between the contacts of another, a net whose own gate runs through both rows takes two trunks instead, one for each row's contacts, joined through that gate's poly. ys_th22d_1 needs this: Z's contacts meet in the middle of the cell, while Z_N runs from its left end to its right. The drawing tries the fewest such bridges first, so cells that route without one are drawn as before. The pin check (yardsizer/layout/pins.py) runs in every build and fails it when a pin can't hold such a via. A device wider than one finger of the template (1.56 um NMOS, 1.90 um PMOS) is split into equal parallel fingers.
+draw.py places the gate columns at the kit's least spacings and draws each device at the schematic's W and L. A device narrower than a contact's Activ gets a dogbone diffusion, and the wider Activ steps back Gat.d from a narrower gate. Every diffusion position gets as many contacts as fit. Nets between the rows are routed on Metal1, each as one horizontal trunk on a channel track with straps from the contacts, and each signal pin holds a Via1 on its own Metal2 track (x = 0.48k um). When a pin can't reach a free track, its gate column moves onto the next one. Where one trunk a net can't route, because a net joins the two rows between the contacts of another, a net whose own gate runs through both rows takes two trunks instead, one for each row's contacts, joined through that gate's poly. ys_th22d_1 needs this: Z's contacts meet in the middle of the cell, while Z_N runs from its left end to its right. The drawing tries the fewest such bridges first, so cells that route without one are drawn as before.
+
+One Metal1 layer can't route every placement: contacts of two nets that alternate along a row (ns1, Y, ns1, Y in the N row of TH23 and THand0), or a net whose trunk would pass over both an N-row and a P-row strap of another. The router then puts a net's trunk on Metal2. Each of the net's straps and gate pads ends on a short Metal1 landing with a Via1, every landing takes a channel track of its own, and a horizontal Metal2 trunk joins them, with a vertical Metal2 drop to each landing off the trunk's height. The trunk may also run over the rows, where no pin has a via site, but keeps the Metal2 space from a band as wide as each rail, where the block's supply vias land. The trunk and the Metal2 of every Via1 keep the Metal2 space (Mn.b) from the Metal2 of a Via1 at each pin's via site, taken in both orientations, so a block's router still reaches every pin; lef.py writes the trunk as an obstruction on Metal2. The kit's rule file gives Metal2 as its Mn rules, but no Metal2 endcap over Via1; its Vn.c1 (0.05 um, as the technology LEF's Via1 enclosure above) stands in. Only a net inside the cell, neither a pin nor a supply, may take a Metal2 trunk. The search tries Metal1 alone first, then one Metal2 trunk, then two (at most), and among frames with the fewest trunks takes the narrowest, then the one with the least Metal2. So every cell that routed on Metal1 is drawn as before: ys_th22_1, ys_th23w2_1, ys_th22d_1 and ys_inv_1 gave the same GDS byte for byte, and tests/test_draw.py builds them and compares their LEF, schematics and Verilog with the committed ones. ys_th23_1 takes one Metal2 trunk (ns1), and ys_thand0_1 two (Y and ns1). `yardsizer build` prints each cell's Metal2 area. The search for track assignments strikes, with each net's track, the tracks it rules out for the nets still to come, and where the nets can't take tracks even with each trunk as short as its own stubs and pads allow, no choice of pin tracks is tried; a Metal1-only search that fails on TH23 now ends in a fraction of a second instead of 6 s. Where even Metal2 trunks can't route, the frame may spread neighbouring gate columns so that two poly pads fit abreast; ys_thand0_1 needs this. The pin check (yardsizer/layout/pins.py) runs in every build and fails it when a pin can't hold such a via clear of the cell's own Metal2. A device wider than one finger of the template (1.56 um NMOS, 1.90 um PMOS) is split into equal parallel fingers.
 
 Where lclayout can't place a cell, draw.py finds its own order (an Euler path through each row, with a break where none exists), and the cell table says `placement = "euler"` with the reason.
 
 ### Generality run
 
-tech/generality.toml holds gates that are not library cells, drawn by the same path. `make generality` runs `signoff run signoff/generality.toml --only drc,lvs` on them. In the clean-clone CI run at commit b462a8c:
+tech/generality.toml holds gates that are not library cells, drawn by the same path. `make generality` runs `signoff run signoff/generality.toml --only drc,lvs` on them. In the clean-clone CI run at commit CIRUN:
 
-| cell | placement | result |
-|---|---|---|
-| ys_th33_g (TH33) | lclayout | drc and lvs pass, 3.84 um |
-| ys_th22_kl013 (keeper 0.15/0.13 um) | lclayout | drc and lvs pass, 3.36 um |
-| ys_th22_kl058 (keeper 0.15/0.58 um) | lclayout | drc and lvs pass, 3.36 um |
-| ys_th22_kl100 (keeper 0.15/1.0 um) | Euler | drc and lvs pass, 3.84 um |
-| ys_th23_g (TH23) | lclayout | not drawn |
-| ys_thand0_g (THand0) | lclayout | not drawn |
+| cell | placement | width (um) | Metal2 (um2) | result |
+|---|---|---|---|---|
+| ys_th23_g (TH23) | lclayout | 5.76 | 0.382 (ns1) | drc and lvs pass |
+| ys_th33_g (TH33) | lclayout | 3.84 | 0 | drc and lvs pass |
+| ys_thand0_g (THand0) | lclayout | 5.76 | 3.281 (Y, ns1) | drc and lvs pass |
+| ys_th34w2_g (TH34w2, the adder's sum gate) | lclayout | 7.20 | 3.607 (Y, ns1) | drc and lvs pass |
+| ys_th34w2d_g (differential TH34w2) | lclayout | 8.64 | 0.556 (ns1) | drc and lvs pass |
+| ys_th12_g (TH12, the adder's completion gate) | lclayout | 3.84 | 0 | drc and lvs pass |
+| ys_th22_kl013 (keeper 0.15/0.13 um) | lclayout | 3.36 | 0 | drc and lvs pass |
+| ys_th22_kl058 (keeper 0.15/0.58 um) | lclayout | 3.36 | 0 | drc and lvs pass |
+| ys_th22_kl100 (keeper 0.15/1.0 um) | Euler | 3.84 | 0 | drc and lvs pass |
 
-TH23 and THand0 are not drawn. In lclayout's placement the N-row contacts of Y and ns1 interleave, and one Metal1 layer between the rows can't connect both. Bridging a net through its own gate, which draws ys_th22d_1, doesn't route them either. Both stay listed in signoff/pending. The generality build runs with `--keep-going`, which leaves such a cell's layout, LEF and Verilog out of build/generality but keeps the schematic just written from the table, because signoff's LVS of each cell reads the schematics of the whole set.
+These gates keep the sizes of the first cells (keeper NMOS 0.30/0.58 um, reset PMOS 1.12 um), which no contention probe has judged; the run shows only that they draw. The generality build runs with `--keep-going`, which leaves a cell that can't be drawn out of build/generality, with its layout, LEF and Verilog, but keeps the schematic just written from the table, because signoff's LVS of each cell reads the schematics of the whole set; signoff then reports the missing cell.
 
 ## Characterisation
 
@@ -148,32 +156,35 @@ ys_th22d_1's Z and Z_N rise slowly: a network pulls one output low through 1.00 
 
 `make block` writes a structural Verilog netlist from the cell table (yardsizer/block.py), lets OpenROAD place and route it (flow/block.tcl, run as `openroad -exit`), and merges the cells' GDS into the routed DEF with KLayout and the kit's layer map (flow/stream.py). Everything lands in build/block. signoff's routed check then runs the kit's DRC and LVS on the merged GDS against the database, and checks that the block uses every row cell as it is now drawn.
 
-The block is a dual-rail NCL pipeline: two registers around one stage that computes y = a AND b and z = a OR b. Every row cell with logic has a working role in it, and `yardsizer block` stops with an error when a cell of the table has no instance and is neither a tap nor a fill cell, so a new cell must be given a role here.
+The block is a dual-rail NCL pipeline: two registers around one stage that computes y = a AND b, z = a OR b and w = the majority of a, b and c (a full adder's carry). Every row cell with logic has a working role in it, and `yardsizer block` stops with an error when a cell of the table has no instance and is neither a tap nor a fill cell, so a new cell must be given a role here.
 
 | role | cell | instances |
 |---|---|---|
-| register, one a rail with the next stage's request | ys_th22_1 | 8 |
-| completion of a bit, the OR of its rails (A on one rail, B and C on the other) | ys_th23w2_1 | 4 |
-| completion tree | ys_th22_1 | 2 |
+| register, one a rail with the next stage's request | ys_th22_1 | 12 |
+| completion of a bit, the OR of its rails (A on one rail, B and C on the other) | ys_th23w2_1 | 6 |
+| completion of a register's three bits | ys_th33_1 | 2 |
 | y1 = a1 b1, with complement inputs from inverters | ys_th22d_1, ys_inv_1 | 1, 2 |
-| y0 = a0 (b0 + b1) + b0 (a0 + a1), and z1 alike | ys_th22_1, ys_th23w2_1 | 2, 2 |
+| y0 = a0 b0 + b0 a1 + a0 b1 (THand0 with A = a0, B = b0, C = a1, D = b1) | ys_thand0_1 | 1 |
+| z1 = a1 (b0 + b1) + b1 (a0 + a1) | ys_th22_1, ys_th23w2_1 | 1, 1 |
 | z0 = a0 b0 | ys_th22_1 | 1 |
+| w1 = the majority of a1, b1 and c1, and w0 of a0, b0 and c0 | ys_th23_1 | 2 |
 | request to the previous stage, from each completion | ys_inv_1 | 2 |
 | taps, placed by `tapcell` | ys_tap_1 | |
 | fill in every gap, placed by `filler_placement` | ys_fill_1, ys_fill_2 | |
 
-The completion signals of the first register (the OR of each input's rails) also serve the stage, so that y0 and z1 wait for both inputs and the stage is input-complete.
+The completion signals of the first register (the OR of each input's rails) also serve the stage, so that z1 waits for both inputs. y0 and both rails of w are input-complete by their own terms, each of which holds a rail of every input it reads.
 
 | port | direction | function |
 |---|---|---|
-| a1, a0, b1, b0 | input | dual-rail a and b |
+| a1, a0, b1, b0, c1, c0 | input | dual-rail a, b and c |
 | ki | input | request from the next stage, 1 for DATA and 0 for NULL |
 | y1, y0 | output | a AND b, dual-rail |
 | z1, z0 | output | a OR b, dual-rail |
+| w1, w0 | output | the majority of a, b and c, dual-rail |
 | ko | output | request to the previous stage |
 | VDD, VSS | supply | pins on the Metal5 ring |
 
-The block has no reset, because the library has no resettable gate yet. The Icarus run of tests/test_block.py therefore forces the output stage's request low until both registers hold NULL. It then applies one DATA and one NULL wavefront for every value of a and b, and compares every output after each step with the reference model's evaluation of the same netlist (gates.py, cell by cell, until nothing changes).
+The block has no reset, because the library has no resettable gate yet. The Icarus run of tests/test_block.py therefore forces the output stage's request low until both registers hold NULL. It then applies one DATA and one NULL wavefront for every value of a, b and c, and compares every output after each step with the reference model's evaluation of the same netlist (gates.py, cell by cell, until nothing changes).
 
 The flow has these settings:
 
