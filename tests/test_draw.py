@@ -754,3 +754,19 @@ def test_metal2_cells_draw_as_committed(tmp_path):
             built = (tmp_path / folder / f"{name}.{suffix}").read_text()
             assert built == (ROOT / folder / f"{name}.{suffix}").read_text(), f"{folder}/{name}.{suffix}"
         assert "Metal2" not in (tmp_path / "lef" / f"{name}.lef").read_text()
+
+
+def test_metal2_trunk_is_an_obstruction_in_the_lef(tmp_path):
+    cli.build(["ys_th23_1"], out=tmp_path)
+    text = (tmp_path / "lef" / "ys_th23_1.lef").read_text()
+    pins, _, obstructions = text.partition("  OBS\n")
+    assert "Metal2" not in pins
+    metal2 = obstructions.split("    LAYER Metal2 ;\n")[1].split("  END")[0]
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "ys_th23_1.gds"))
+    drawn = db.Region(layout.top_cell().begin_shapes_rec(layer(layout, draw.METAL2))).merged()
+    written = db.Region()
+    for line in metal2.strip().splitlines():
+        left, bottom, right, top = (units(float(value)) for value in line.split()[1:5])
+        written.insert(db.Box(left, bottom, right, top))
+    assert not drawn.is_empty() and (written.merged() ^ drawn).is_empty()

@@ -50,7 +50,7 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 | ys_fill_1 | rails, NWell and pSD | none | 0.48 | 2.42 | 0 |
 | ys_fill_2 | rails, NWell and pSD | none | 0.96 | 4.84 | 0 |
 
-ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit CIRUN, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins. Those of ys_th23_1, ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. The least margin is 307 mV for ys_th23_1 (reset at fs), 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
+ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit 3ca4bed, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins. Those of ys_th23_1, ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. The least margin is 307 mV for ys_th23_1 (reset at fs), 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
 
 The fill cells carry the template's NWell and pSD, so that any gap that they fill keeps NW.b and pSD.k, but no ties. Every other cell carries its own, and a fill with ties would be ys_tap_1 again. Their LEF class is CORE SPACER, as for the kit's fill cells. Like the tap, they have no logic, and signoff runs a stated bench on them in its place (benches/fill.sp, the current from VDD to VSS of each, at most 1 nA).
 
@@ -81,13 +81,13 @@ draw.py draws and routes every cell from its schematic and that placement. There
 
 draw.py places the gate columns at the kit's least spacings and draws each device at the schematic's W and L. A device narrower than a contact's Activ gets a dogbone diffusion, and the wider Activ steps back Gat.d from a narrower gate. Every diffusion position gets as many contacts as fit. Nets between the rows are routed on Metal1, each as one horizontal trunk on a channel track with straps from the contacts, and each signal pin holds a Via1 on its own Metal2 track (x = 0.48k um). When a pin can't reach a free track, its gate column moves onto the next one. Where one trunk a net can't route, because a net joins the two rows between the contacts of another, a net whose own gate runs through both rows takes two trunks instead, one for each row's contacts, joined through that gate's poly. ys_th22d_1 needs this: Z's contacts meet in the middle of the cell, while Z_N runs from its left end to its right. The drawing tries the fewest such bridges first, so cells that route without one are drawn as before.
 
-One Metal1 layer can't route every placement: contacts of two nets that alternate along a row (ns1, Y, ns1, Y in the N row of TH23 and THand0), or a net whose trunk would pass over both an N-row and a P-row strap of another. The router then puts a net's trunk on Metal2. Each of the net's straps and gate pads ends on a short Metal1 landing with a Via1, every landing takes a channel track of its own, and a horizontal Metal2 trunk joins them, with a vertical Metal2 drop to each landing off the trunk's height. The trunk may also run over the rows, where no pin has a via site, but keeps the Metal2 space from a band as wide as each rail, where the block's supply vias land. The trunk and the Metal2 of every Via1 keep the Metal2 space (Mn.b) from the Metal2 of a Via1 at each pin's via site, taken in both orientations, so a block's router still reaches every pin; lef.py writes the trunk as an obstruction on Metal2. The kit's rule file gives Metal2 as its Mn rules, but no Metal2 endcap over Via1; its Vn.c1 (0.05 um, as the technology LEF's Via1 enclosure above) stands in. Only a net inside the cell, neither a pin nor a supply, may take a Metal2 trunk. The search tries Metal1 alone first, then one Metal2 trunk, then two (at most), and among frames with the fewest trunks takes the narrowest, then the one with the least Metal2. So every cell that routed on Metal1 is drawn as before: ys_th22_1, ys_th23w2_1, ys_th22d_1 and ys_inv_1 gave the same GDS byte for byte, and tests/test_draw.py builds them and compares their LEF, schematics and Verilog with the committed ones. ys_th23_1 takes one Metal2 trunk (ns1), and ys_thand0_1 two (Y and ns1). `yardsizer build` prints each cell's Metal2 area. The search for track assignments strikes, with each net's track, the tracks it rules out for the nets still to come, and where the nets can't take tracks even with each trunk as short as its own stubs and pads allow, no choice of pin tracks is tried; a Metal1-only search that fails on TH23 now ends in a fraction of a second instead of 6 s. Where even Metal2 trunks can't route, the frame may spread neighbouring gate columns so that two poly pads fit abreast; ys_thand0_1 needs this. The pin check (yardsizer/layout/pins.py) runs in every build and fails it when a pin can't hold such a via clear of the cell's own Metal2. A device wider than one finger of the template (1.56 um NMOS, 1.90 um PMOS) is split into equal parallel fingers.
+One Metal1 layer can't route every placement: contacts of two nets that alternate along a row (ns1, Y, ns1, Y in the N row of TH23 and THand0), or a net whose trunk would pass over both an N-row and a P-row strap of another. The router then puts a net's trunk on Metal2. Each of the net's straps and gate pads ends on a short Metal1 landing with a Via1, every landing takes a channel track of its own, and a horizontal Metal2 trunk joins them, with a vertical Metal2 drop to each landing off the trunk's height. The trunk may also run over the rows, where no pin has a via site, but keeps the Metal2 space from a band as wide as each rail, where the block's supply vias land. The trunk and the Metal2 of every Via1 keep the Metal2 space (Mn.b) from the Metal2 of a Via1 at each pin's via site, taken in both orientations, so a block's router still reaches every pin; lef.py writes the trunk as an obstruction on Metal2. The kit's rule file gives Metal2 as its Mn rules, but no Metal2 endcap over Via1; its Vn.c1 (0.05 um, as the technology LEF's Via1 enclosure above) stands in. Only a net inside the cell, neither a pin nor a supply, may take a Metal2 trunk. The search tries Metal1 alone first, then one Metal2 trunk, then two (at most), and among frames with the fewest trunks takes the narrowest, then the one with the least Metal2. So every cell that routed on Metal1 is drawn as before: builds of commit c6d46b2 and of commit 3ca4bed gave the same GDS byte for byte for every cell of the library before it (ys_th22_1, ys_th23w2_1, ys_th22d_1, ys_inv_1, ys_tap_1 and both fills) and for the four generality gates that drew then, and tests/test_draw.py builds those library cells and compares their LEF, schematics and Verilog with the committed ones. ys_th23_1 takes one Metal2 trunk (ns1), and ys_thand0_1 two (Y and ns1). `yardsizer build` prints each cell's Metal2 area. The search for track assignments strikes, with each net's track, the tracks it rules out for the nets still to come, and where the nets can't take tracks even with each trunk as short as its own stubs and pads allow, no choice of pin tracks is tried; a Metal1-only search that fails on TH23 now ends in a fraction of a second instead of 6 s. Where even Metal2 trunks can't route, the frame may spread neighbouring gate columns so that two poly pads fit abreast; ys_thand0_1 needs this. The pin check (yardsizer/layout/pins.py) runs in every build and fails it when a pin can't hold such a via clear of the cell's own Metal2. A device wider than one finger of the template (1.56 um NMOS, 1.90 um PMOS) is split into equal parallel fingers.
 
 Where lclayout can't place a cell, draw.py finds its own order (an Euler path through each row, with a break where none exists), and the cell table says `placement = "euler"` with the reason.
 
 ### Generality run
 
-tech/generality.toml holds gates that are not library cells, drawn by the same path. `make generality` runs `signoff run signoff/generality.toml --only drc,lvs` on them. In the clean-clone CI run at commit CIRUN:
+tech/generality.toml holds gates that are not library cells, drawn by the same path. `make generality` runs `signoff run signoff/generality.toml --only drc,lvs` on them. In the clean-clone CI run at commit 3ca4bed:
 
 | cell | placement | width (um) | Metal2 (um2) | result |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ tech/generality.toml holds gates that are not library cells, drawn by the same p
 | ys_th22_kl058 (keeper 0.15/0.58 um) | lclayout | 3.36 | 0 | drc and lvs pass |
 | ys_th22_kl100 (keeper 0.15/1.0 um) | Euler | 3.84 | 0 | drc and lvs pass |
 
-These gates keep the sizes of the first cells (keeper NMOS 0.30/0.58 um, reset PMOS 1.12 um), which no contention probe has judged; the run shows only that they draw. The generality build runs with `--keep-going`, which leaves a cell that can't be drawn out of build/generality, with its layout, LEF and Verilog, but keeps the schematic just written from the table, because signoff's LVS of each cell reads the schematics of the whole set; signoff then reports the missing cell.
+The semi-static gates have ys_th22_1's sizes (keeper NMOS 0.30/0.58 um, reset PMOS 1.12 um) and the differential one ys_th22d_1's. No contention probe has judged these sizes on these gates, and the run shows only that they draw. The generality build runs with `--keep-going`, which leaves a cell that can't be drawn out of build/generality, with its layout, LEF and Verilog, but keeps the schematic just written from the table, because signoff's LVS of each cell reads the schematics of the whole set; signoff then reports the missing cell.
 
 ## Characterisation
 
@@ -122,7 +122,9 @@ These gates keep the sizes of the first cells (keeper NMOS 0.30/0.58 um, reset P
 
 An empty or garbled ngspice log, a measure with no value, an ngspice error or an output that did not settle fails the command. Each state-holding cell has one statetable on an internal node IQ, with a row for every input vector (H for a set, L for a reset, N to hold, and X where both networks of ys_th22d_1 would be on); Z has `function : "IQ"` and Z_N has `state_function : "!IQ"`, because signoff does not read `inverted_output`. Tables hold delay and slew, and rise and fall internal power for each input pin, with pin capacitance and leakage for each state. ys_tap_1, ys_fill_1 and ys_fill_2 appear with their area, `dont_touch` and `dont_use`, and the fill cells with `is_filler_cell`, as the kit's fill cells do. The Verilog models' `specify` delays are the middle entries (0.3294 ns, 0.0648 pF) of the typical corner's delay tables; `yardsizer build` reads them from lib/ys_typ_1p20V_25C.lib and says so for any cell with logic that the file does not hold yet.
 
-In the clean-clone CI run at commit 4937f2a the characterise step took 165 s on two workers: 16 side-state and leakage runs in 7.6 s, then 200 grid runs, 161.6 s in all by the command's own clock. That is within the quarter of the plan's 14 minutes for the full library that four cells at two corners should take. In the same run signoff passed liberty (70 items), arcs (194) and logic (24) at both corners, and rebuilt found the Liberty that CI had just written equal to the committed one. Against signoff's own ngspice runs:
+In the clean-clone CI run at commit 3ca4bed, with ys_th23_1, ys_th33_1 and ys_thand0_1 added, the characterise step took 356 s on two workers: 28 side-state and leakage runs in 29.2 s, then 350 grid runs, 350.6 s in all by the command's own clock. signoff passed liberty (103 items), arcs (324) and logic (36) at both corners, and rebuilt found the Liberty that CI had just written equal to the committed one. For the three new cells, against signoff's own ngspice runs, the worst delay or slew error by share was 1.21 % (ys_th23_1, slew of Z falling from B at typ_1p20V_25C, input slew 0.174 ns, load 1 fF, 52.02 against 51.4 ps), the worst in ps 11 ps (0.55 %, ys_th33_1, slew of Z rising from A at slow_1p08V_125C, 0.174 ns, 0.3 pF, 1983 against 1994 ps), pin capacitance lay within 1.03 of signoff's range (ys_th23_1's C at typ_1p20V_25C, 5.139 fF against 3.507 to 5.023 fF), rise plus fall energy within 1.07 (ys_thand0_1 from B at slow_1p08V_125C, 28.31 against 26.49 fJ) and leakage within 1.02 (ys_th23_1 with A and C high and Z high, at typ_1p20V_25C, 225.0 against 227.9 pW). The earlier run below covers the first four cells.
+
+In the clean-clone CI run at commit 4937f2a, with the first four cells, the characterise step took 165 s on two workers: 16 side-state and leakage runs in 7.6 s, then 200 grid runs, 161.6 s in all by the command's own clock. That is within the quarter of the plan's 14 minutes for the full library that four cells at two corners should take. In the same run signoff passed liberty (70 items), arcs (194) and logic (24) at both corners, and rebuilt found the Liberty that CI had just written equal to the committed one. Against signoff's own ngspice runs:
 
 | figure | worst in that run | signoff's bound |
 |---|---|---|
@@ -148,6 +150,9 @@ The Verilog delays, in ns at 0.3294 ns and 0.0648 pF at typ_1p20V_25C, rise then
 | ys_inv_1 | A to Y 0.332, 0.301 |
 | ys_th22_1 | A to Z 0.434, 0.496; B to Z 0.453, 0.524 |
 | ys_th23w2_1 | A to Z 0.403, 0.496; B to Z 0.442, 0.511; C to Z 0.461, 0.526 |
+| ys_th23_1 | A to Z 0.463, 0.510; B to Z 0.480, 0.540; C to Z 0.492, 0.550 |
+| ys_th33_1 | A to Z 0.495, 0.468; B to Z 0.519, 0.495; C to Z 0.528, 0.503 |
+| ys_thand0_1 | A to Z 0.474, 0.585; B to Z 0.488, 0.602; C to Z 0.494, 0.610; D to Z 0.477, 0.609 |
 | ys_th22d_1 | A to Z 1.368, 0.376; B to Z 1.383, 0.387; Z_N alike (1.371, 0.379 from A); the complements give the same figures, with the sense turned |
 
 ys_th22d_1's Z and Z_N rise slowly: a network pulls one output low through 1.00 um NMOS, and the other rises only through its 0.30 um cross-coupled PMOS, so a rise takes 3.6 times as long as a fall at the middle point and 9.1 ns into 0.3 pF at slow_1p08V_125C with a 0.6408 ns input slew. The tables say so as measured; no sizing was changed here.
@@ -198,18 +203,18 @@ The flow has these settings:
 | placement | `global_placement`, `detailed_placement`, `filler_placement` with both fill cells |
 | routing | Metal2 to Metal5, `detailed_route` with seed 42 on two threads; a violation left after routing fails the flow |
 
-tapcell's checkerboard at half the row length leaves two of the six rows without a tap. That is safe, because every cell carries its own ties, and the taps are there so that the block uses ys_tap_1.
+tapcell's checkerboard at half the row length gives each of the eight rows a tap, and the first and last rows two. Every cell carries its own ties anyway, and the taps are there so that the block uses ys_tap_1.
 
-`yardsizer block --report` reads the routed DEF for the block's figures, and tests/test_routed_block.py holds them to the totals that OpenROAD printed. In the clean-clone CI run at commit 87247e6, where the block step took 9 s in all:
+`yardsizer block --report` reads the routed DEF for the block's figures, and tests/test_routed_block.py holds them to the totals that OpenROAD printed. In the clean-clone CI run at commit 3ca4bed, where the block step took 13 s in all, and whose cells ys_th23_1 and ys_thand0_1 carry Metal2 trunks, detailed routing ended with no violation:
 
 | figure | value |
 |---|---|
-| die | 49.92 x 50.40 um |
-| core | 899.9 um2, 6 rows of 62 sites |
-| instances | 136: 24 with logic, 4 ys_tap_1, 14 ys_fill_1, 94 ys_fill_2 |
-| utilisation | 45.7 % (411.3 um2 of cells, fill left out) |
-| wire length | 554.0 um |
-| flow time | 6.7 s: routing 3.0 s, writing with the GDS merge 3.6 s, every other step under 0.1 s |
+| die | 51.36 x 60.48 um |
+| core | 1258.0 um2, 8 rows of 65 sites |
+| instances | 186: 31 with logic, 10 ys_tap_1, 14 ys_fill_1, 131 ys_fill_2 |
+| utilisation | 46.9 % (590.3 um2 of cells, fill left out) |
+| wire length | 843.2 um |
+| flow time | 9.2 s: routing 5.9 s, writing with the GDS merge 3.2 s, every other step under 0.1 s |
 
 ![routed block](doc/block.png)
 
