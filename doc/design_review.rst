@@ -501,12 +501,15 @@ kit's models.
      - waits for the keeper loop (listed in signoff/pending)
 
 The review did not show the margins of the Metal2 trunks or the cost of the
-trunk search. The present work draws them: the trunks follow the kit's Mn
-rules from its rule file, with Vn.c1 standing in for the Metal2 endcap of
-Via1, which the rule file lacks. drc, lvs, pex, lef and abutment ran on
-ys_th23_1 and ys_thand0_1 with their trunks, and drc and lvs on the
-generality gates with theirs. The pin check refuses a via site within the
-Metal2 space of a trunk (tests/test_pins.py). The trunk search takes under a
-second on each library cell, once the Metal1-only search that fails is cut
-short: where the nets can't take tracks with every trunk as short as its own
-stubs and pads allow, no choice of pin tracks is tried.
+trunk search. The present work draws the trunks to the kit's Mn rules from
+its rule file, with Vn.c1 standing in for the Metal2 endcap round Via1, which
+the rule file lacks (0.05 um, as M2.c1 in the kit's full rule deck). In the
+clean-clone CI run at commit 3ca4bed, drc, lvs, pex, lef, abutment and routed
+passed with ys_th23_1 and ys_thand0_1 and their trunks, and drc and lvs with
+the generality gates and theirs. The pin check refuses a via site within the
+Metal2 space of a trunk (tests/test_pins.py). In that run the trunk search
+took at most 0.7 s on a library cell (ys_thand0_1) and the build step 3 s,
+once the Metal1-only search that fails is cut short: where the nets can't
+take tracks with every trunk as short as its own stubs and pads allow, no
+choice of pin tracks is tried. The slowest generality gate, ys_th34w2_g, took
+10.0 s.

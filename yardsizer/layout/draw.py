@@ -363,8 +363,8 @@ class Router:
         self.space = rules["M1.b"]
         self.pad_space = 2 * cell.pad + rules["Gat.b"]
         # A Metal2 trunk encloses its Via1s by Mn.c across and by an endcap along. The rule file has no
-        # Metal2 endcap (M2.c1 of the layout rules); its Vn.c1, the endcap that the metal above takes
-        # one level up, has the same 0.05 um, as has the technology LEF's Via1 enclosure above.
+        # Metal2 endcap round Via1; its Vn.c1, the endcap of Metal(n) round Via(n), has the 0.05 um that
+        # the kit's full rule deck gives M2.c1, as has the technology LEF's Via1 enclosure above.
         self.wire = metal2_height(rules)
         self.wire_end = rules["V1.a"] / 2 + rules["Vn.c1"]                     # half a Via1's Metal2, either way
         self.wire_space = rules["Mn.b"]

@@ -68,7 +68,8 @@ def crowded(metal2, x, y, via, rules, dbu):
     """Whether the cell's own Metal2 comes within the Metal2 space of a Via1's Metal2 at (x, y).
 
     The block router may turn that Via1 either way, so its Metal2 is taken as the square that holds the
-    endcap on all four sides; the rule file has no Metal2 endcap of Via1, and its Vn.c1 has the same value.
+    endcap on all four sides; the rule file has no Metal2 endcap round Via1, and its Vn.c1 (Metal(n) round
+    Via(n)) has the 0.05 um that the kit's full rule deck gives M2.c1.
     """
     half = via // 2 + round(rules["Vn.c1"] / dbu)
     reach = half + round(rules["Mn.b"] / dbu) - 1
