@@ -343,6 +343,10 @@ class Route:
         name = self.landing.get((net, round(x, 3)), part_name(net, row, self.bridged))
         return self.tracks[self.track[name]]
 
+    def metal2(self):
+        """Area in um2 of each Metal2 trunk."""
+        return {net: round(metal2_area(shapes), 4) for net, shapes in sorted(self.wires.items())}
+
 
 def bridges(cell):
     """Nets that may cross another net's trunk through the poly of their own gate, shared by both rows."""
@@ -411,7 +415,9 @@ class Router:
                 self.levels += [y for y in (round(self.tracks[0] - step * pitch, 3), round(self.tracks[-1] + step * pitch, 3))
                                 if rail - 1e-9 <= y <= cell.height - rail + 1e-9]
 
-    def extent(self, net, pin_x=None, grow="both"):
+    def extent(self, net, pin_x=None, grow="both", grown=True):
+        """(lo, hi) of a net's Metal1 trunk over its stubs, pads and pin via site, grown to the least Metal1
+        area unless grown is False."""
         cell = self.cell
         spans = [(x - cell.strap, x + cell.strap) for row in ROWS for x in net.stubs[row]]
         spans += [(x - cell.pad_metal, x + cell.pad_metal) for _, x in net.pads]
@@ -422,7 +428,7 @@ class Router:
         low = min(span[0] for span in spans)
         high = max(span[1] for span in spans)
         least = self.cell.rules["M1.d"] / self.cell.trunk
-        if high - low < least:
+        if grown and high - low < least:
             missing = snap_up(least - (high - low))
             if grow == "left":
                 low -= missing
@@ -432,15 +438,6 @@ class Router:
                 low -= snap_up(missing / 2)
                 high += snap_up(missing / 2)
         return round(low, 3), round(high, 3)
-
-    def reach(self, net):
-        """(lo, hi) of a trunk that joins only a net's own stubs and pads, before any growth."""
-        cell = self.cell
-        spans = [(x - cell.strap, x + cell.strap) for row in ROWS for x in net.stubs[row]]
-        spans += [(x - cell.pad_metal, x + cell.pad_metal) for _, x in net.pads]
-        if not spans:
-            return self.extent(net)
-        return min(low for low, _ in spans), max(high for _, high in spans)
 
     def landings(self, net):
         """Metal1 on a track where a Metal2 trunk meets its net: (lo, hi, via x, has a strap), merged where
@@ -711,6 +708,11 @@ class Router:
         return [(self.nets[a].base, self.nets[b].base) for (a, b), checks in sorted(rules.items())
                 if not any(all(check(ta, tb) for check in checks) for ta in tracks for tb in tracks)]
 
+    def spans(self, chosen):
+        """(lo, hi) of every net's Metal1 on its track, for the pins' chosen via sites {net: (x, growth)}."""
+        return {name: (net.lo, net.hi) if net.metal2 else self.extent(net, *chosen.get(name, (None, "both")))
+                for name, net in self.nets.items()}
+
     def route(self):
         """A Route, or the pins that could get no distinct Metal2 track."""
         if not self.tracks or self.undrawable:
@@ -724,7 +726,7 @@ class Router:
         tried = None
         # Every choice of pin tracks only widens the trunks of the pins, so where the nets can't take tracks
         # with each trunk as short as its own stubs and pads allow, no choice can.
-        bare = {name: (net.lo, net.hi) if net.metal2 else self.reach(net) for name, net in self.nets.items()}
+        bare = {name: (net.lo, net.hi) if net.metal2 else self.extent(net, grown=False) for name, net in self.nets.items()}
         feasible = self.assign(bare, wired=False)[0] is not None
         choices = itertools.product(*(options[base] for base in ordered)) if feasible else iter([])
         for choice in itertools.islice(choices, CHOICES):
@@ -732,8 +734,7 @@ class Router:
                 continue
             matched = True
             chosen = {name: (x, grow) for name, x, grow in choice}
-            spans = {name: (net.lo, net.hi) if net.metal2 else self.extent(net, *chosen.get(name, (None, "both")))
-                     for name, net in self.nets.items()}
+            spans = self.spans(chosen)
             tried = tried or spans
             track, wires = self.assign(spans, {name: x for name, (x, _) in chosen.items()})
             if track is not None:
@@ -743,9 +744,7 @@ class Router:
                 return Route(self.tracks, track, sites, self.nets, self.bridged, dict(self.landing), wires), []
         if not feasible:
             choice = next(itertools.product(*(options[base] for base in ordered)), ())
-            chosen = {name: (x, grow) for name, x, grow in choice}
-            tried = {name: (net.lo, net.hi) if net.metal2 else self.extent(net, *chosen.get(name, (None, "both")))
-                     for name, net in self.nets.items()}
+            tried = self.spans({name: (x, grow) for name, x, grow in choice})
         elif not matched:
             return None, ordered
         self.crossed = self.crossings(tried)
@@ -984,7 +983,7 @@ def plan(circuit, slots, template, rules, trunks=TRUNKS):
 
 
 def frames(cell, bridged, crossed, metal2=frozenset()):
-    """(Metal2 trunks, width, relaxed, extra sites, bridges, Metal2 length, frame, route) of every frame that
+    """(Metal2 trunks, width, relaxed, extra sites, bridges, Metal2 area, frame, route) of every frame that
     routes with these bridges and Metal2 trunks."""
     pitch = cell.template["tracks"]["metal2"]["pitch"]
     offset = cell.template["tracks"]["metal2"]["offset"]
@@ -1000,8 +999,8 @@ def frames(cell, bridged, crossed, metal2=frozenset()):
                 route, starved = router.route()
                 crossed.update(router.crossed)
                 if route is not None:
-                    length = round(sum(metal2_area(shapes) for shapes in route.wires.values()), 4)
-                    found.append((len(metal2), frame.width, relaxed, extra, sorted(bridged), length, frame, route))
+                    area = round(sum(route.metal2().values()), 4)
+                    found.append((len(metal2), frame.width, relaxed, extra, sorted(bridged), area, frame, route))
                     break
                 columns = [column for column in cell.columns for name in starved[-1:]
                            if any(slot.device.gate == name for row in ROWS if (slot := cell.slots[row].get(column)))]
@@ -1027,8 +1026,7 @@ def draw_circuit(circuit, slots, target, template=None, rules=None):
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     write_gds(canvas.layout, target)
     tracks = {name: route.tracks[index] for name, index in route.track.items()}
-    metal2 = {net: round(metal2_area(shapes), 4) for net, shapes in sorted(route.wires.items())}
-    return Drawing(frame.width, dict(route.pins), tracks, metal2)
+    return Drawing(frame.width, dict(route.pins), tracks, route.metal2())
 
 
 def draw_empty(circuit, sites, target, template=None):

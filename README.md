@@ -50,7 +50,7 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 | ys_fill_1 | rails, NWell and pSD | none | 0.48 | 2.42 | 0 |
 | ys_fill_2 | rails, NWell and pSD | none | 0.96 | 4.84 | 0 |
 
-ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit 3ca4bed, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins. Those of ys_th23_1, ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. The least margin is 307 mV for ys_th23_1 (reset at fs), 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
+ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit 3ca4bed, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins. Those of ys_th23_1, ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. In local runs of that probe on the sources of commit 3ca4bed, the least margin is 307 mV for ys_th23_1 (reset at fs), 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
 
 The fill cells carry the template's NWell and pSD, so that any gap that they fill keeps NW.b and pSD.k, but no ties. Every other cell carries its own, and a fill with ties would be ys_tap_1 again. Their LEF class is CORE SPACER, as for the kit's fill cells. Like the tap, they have no logic, and signoff runs a stated bench on them in its place (benches/fill.sp, the current from VDD to VSS of each, at most 1 nA).
 
@@ -81,7 +81,7 @@ draw.py draws and routes every cell from its schematic and that placement. There
 
 draw.py places the gate columns at the kit's least spacings and draws each device at the schematic's W and L. A device narrower than a contact's Activ gets a dogbone diffusion, and the wider Activ steps back Gat.d from a narrower gate. Every diffusion position gets as many contacts as fit. Nets between the rows are routed on Metal1, each as one horizontal trunk on a channel track with straps from the contacts, and each signal pin holds a Via1 on its own Metal2 track (x = 0.48k um). When a pin can't reach a free track, its gate column moves onto the next one. Where one trunk a net can't route, because a net joins the two rows between the contacts of another, a net whose own gate runs through both rows takes two trunks instead, one for each row's contacts, joined through that gate's poly. ys_th22d_1 needs this: Z's contacts meet in the middle of the cell, while Z_N runs from its left end to its right. The drawing tries the fewest such bridges first, so cells that route without one are drawn as before.
 
-One Metal1 layer can't route every placement: contacts of two nets that alternate along a row (ns1, Y, ns1, Y in the N row of TH23 and THand0), or a net whose trunk would pass over both an N-row and a P-row strap of another. The router then puts a net's trunk on Metal2. Each of the net's straps and gate pads ends on a short Metal1 landing with a Via1, each landing takes its channel track independently of the others, and a horizontal Metal2 trunk joins them, with a vertical Metal2 drop to each landing on another track. The trunk may also run over the rows, where no pin has a via site, but keeps the Metal2 space from a band as wide as each rail, where the block's supply vias land. The trunk and the Metal2 of every Via1 keep the Metal2 space (Mn.b) from the Metal2 of a Via1 at each pin's via site, taken in both orientations, so a block's router still reaches every pin; lef.py writes the trunk as an obstruction on Metal2. The kit's rule file gives Metal2 as its Mn rules, but no Metal2 endcap round Via1; its Vn.c1 (Metal(n) round Via(n), 0.05 um, the value that the kit's full rule deck gives M2.c1 and the technology LEF gives Via1's enclosure above) stands in. Only a net inside the cell, neither a pin nor a supply, may take a Metal2 trunk. The search tries Metal1 alone first, then one Metal2 trunk, then two (at most), and among frames with the fewest trunks takes the narrowest, then the one with the least Metal2. So every cell that routed on Metal1 is drawn as before: builds of commit c6d46b2 and of commit 3ca4bed gave the same GDS byte for byte for every cell of the library before it (ys_th22_1, ys_th23w2_1, ys_th22d_1, ys_inv_1, ys_tap_1 and both fills) and for the four generality gates that drew then, and tests/test_draw.py builds those library cells and compares their LEF, schematics and Verilog with the committed ones. ys_th23_1 takes one Metal2 trunk (ns1), and ys_thand0_1 two (Y and ns1). `yardsizer build` prints each cell's Metal2 area. The search for track assignments strikes, with each net's track, the tracks it rules out for the nets still to come, and where the nets can't take tracks even with each trunk as short as its own stubs and pads allow, no choice of pin tracks is tried; a Metal1-only search that fails on ys_th23_1 took 0.07 s in a local run of draw.plan, against the 6 s that the plan's review measured before this cut. Where no frame routes at the least column spacings, with or without relaxing them for pads beside contact columns, the frame may also spread neighbouring gate columns so that two poly pads fit abreast; ys_thand0_1 needs this. The pin check (yardsizer/layout/pins.py) runs in every build and fails it when a pin can't hold such a via clear of the cell's own Metal2. A device wider than one finger of the template (1.56 um NMOS, 1.90 um PMOS) is split into equal parallel fingers.
+One Metal1 layer can't route every placement: contacts of two nets that alternate along a row (ns1, Y, ns1, Y in the N row of TH23 and THand0), or a net whose trunk would pass over both an N-row and a P-row strap of another. The router then puts a net's trunk on Metal2. Each of the net's straps and gate pads ends on a short Metal1 landing with a Via1, each landing takes its channel track independently of the others, and a horizontal Metal2 trunk joins them, with a vertical Metal2 drop to each landing on another track. The trunk may also run over the rows, where no pin has a via site, but keeps the Metal2 space from a band as wide as each rail, where the block's supply vias land. The trunk and the Metal2 of every Via1 keep the Metal2 space (Mn.b) from the Metal2 of a Via1 at each pin's via site, taken in both orientations, so a block's router still reaches every pin; lef.py writes the trunk as an obstruction on Metal2. The kit's rule file gives Metal2 as its Mn rules, but no Metal2 endcap round Via1; its Vn.c1 (Metal(n) round Via(n), 0.05 um, the value that the kit's full rule deck gives M2.c1 and the technology LEF gives Via1's enclosure above) stands in. Only a net inside the cell, neither a pin nor a supply, may take a Metal2 trunk. The search tries Metal1 alone first, then one Metal2 trunk, then two (at most), and among frames with the fewest trunks takes the narrowest, then the one with the least Metal2. So every cell that routed on Metal1 is drawn as before: builds of commit c6d46b2 and of commit 3ca4bed gave the same GDS byte for byte for every cell of the library before it (ys_th22_1, ys_th23w2_1, ys_th22d_1, ys_inv_1, ys_tap_1 and both fills) and for the four generality gates that drew then, and tests/test_draw.py builds those library cells and compares their LEF, schematics and Verilog with the committed ones. ys_th23_1 takes one Metal2 trunk (ns1), and ys_thand0_1 two (Y and ns1). `yardsizer build` prints each cell's Metal2 area. The search for track assignments strikes, with each net's track, the tracks it rules out for the nets still to come, and where the nets can't take tracks even with each trunk as short as its own stubs and pads allow, no choice of pin tracks is tried; a Metal1-only search that fails on ys_th23_1 took 0.07 s in a local run of draw.plan on the sources of commit 3ca4bed, against the 6 s that the plan's review measured before this cut. Where no frame routes at the least column spacings, with or without relaxing them for pads beside contact columns, the frame may also spread neighbouring gate columns so that two poly pads fit abreast; ys_thand0_1 needs this. The pin check (yardsizer/layout/pins.py) runs in every build and fails it when a pin can't hold such a via clear of the cell's own Metal2. A device wider than one finger of the template (1.56 um NMOS, 1.90 um PMOS) is split into equal parallel fingers.
 
 Where lclayout can't place a cell, draw.py finds its own order (an Euler path through each row, with a break where none exists), and the cell table says `placement = "euler"` with the reason.
 
