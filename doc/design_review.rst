@@ -54,7 +54,12 @@ Cells, flow and studies
      - A contention bench switches every state-holding cell and keeper point
        at fs and sf, 1.08 V, -40 C. Hysteresis rows run at -40 C and 125 C.
      - Locked rows contention_* and hysteresis_*, and the keeper loop rows.
-     - waits for the contention bench
+     - covered for the built cells: the contention bench sets and resets
+       each through every path of its set network at fs and sf, 1.08 V,
+       -40 C (rows contention_* and contention_delay_*), and the hysteresis
+       rows run at -40 C and 125 C at both signoff corners. The faults
+       th23w2_reset_narrow and th23w2_set_branch_narrow must fail
+       contention_th23w2_1. The keeper loop rows wait for the keeper loop
    * - DR3
      - A swap of the weighted input of ys_th23w2_1 in the schematic passes LVS,
        because the layout follows the schematic. A swap in the stored
@@ -406,7 +411,10 @@ the plan and the specification, without simulation.
        charge-sharing order of each stack, in both stored states, at tt, ff,
        fs and sf. Keeper points that lose state are rejected.
      - Probe on ys_th22_1, then rows of the hysteresis bench.
-     - held on ys_th22_1 (below), bench rows wait for the hysteresis bench
+     - covered at tt and ss: rows hysteresis_* of every built cell, with
+       every order in both stored states after the stack's inner nodes are
+       trapped (below). ff, fs and sf are not run by the bench, and stay in
+       signoff/pending
 
 We ran the third case on ys_th22_1 with ``python tests/cases/charge_share_probe.py``
 (deck benches/charge_share_probe.sp) on the netlist that ``signoff extract``
@@ -426,9 +434,18 @@ We read this as the effect of the stack order. B drives the device next to Y
 in both stacks, so while B moves, the opposite device on Y is still on and
 takes most of the charge. The edge of B also pulls Y the other way through its
 gate capacitance, and the probe did not separate the two effects. Deeper
-stacks (THand0, TH34w2) are not built yet, and the rule stays with the
-hysteresis bench in signoff/pending. The probe is not part of CI, and its figures are not checked
-against a second simulation.
+stacks (THand0, TH34w2) were not built then. The probe is not part of CI,
+and its figures are not checked against a second simulation.
+
+The hysteresis bench now takes the case to every built state-holding cell,
+ys_thand0_1's four-high stack among them. Each case first raises every input
+at once, so that the reset PMOS turn off before Y falls and the stack's inner
+nodes stay near VDD, or lowers every input at once, which traps the set
+network's inner nodes near VSS. It then moves the inputs one at a time in one
+order, every order a case, and the held output must stay within 10 % of its
+rail throughout. The bench runs at typ_1p20V_25C and slow_1p08V_125C, each at
+-40 C and 125 C, under signoff. It does not run at ff, fs or sf, where the
+probe trapped the most charge.
 
 Review of the third plan
 ========================
@@ -461,7 +478,9 @@ kit's models.
        timed to its later output, and the larger of the two loads' ratios.
      - The kit comparison bench and its hand-division test; the locked
        kit_delay rows.
-     - waits for the kit comparison bench (listed in signoff/pending)
+     - the bench measures the cycle ratio (tests/test_kit_bench.py divides
+       its printed cycles by hand); every kit_delay row but ys_th33_1's
+       fails and stays in signoff/pending with its figure
    * - DR23
      - The adder's locked cycle row (1.259 ns, the kit-cell adder extracted
        without routing) fails before any layout. With library sizes at
@@ -513,3 +532,42 @@ once the Metal1-only search that fails is cut short: where the nets can't
 take tracks with every trunk as short as its own stubs and pads allow, no
 choice of pin tracks is tried. The slowest generality gate, ys_th34w2_g, took
 10.0 s.
+
+Random width faults
+===================
+
+A random draw of width faults in the extracted ys_th23w2_1 and ys_th22d_1
+(seed 20261220, one device a fault, at three times or a third of its width)
+was caught by none of the project's checks before the hysteresis, contention
+and kit benches. Three of the survivors matter, and each is now a fault that
+signoff plants in a copy, builds, extracts and runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - survivor
+     - fault
+     - must fail
+     - what we saw
+   * - The reset PMOS next to VDD in ys_th23w2_1 at a third of its width:
+       the cell never resets at fs, 1.08 V, -40 C.
+     - th23w2_reset_narrow (the whole stack at 0.375 um, because the cell
+       table sizes it as one)
+     - spec:contention_th23w2_1
+     - caught: the reset at fs never completes
+   * - The lower set NMOS of the B-C branch of ys_th23w2_1 at a third: the
+       set through B and C took 1098 ps at sf, 1.08 V, -40 C.
+     - th23w2_set_branch_narrow (XNS3 at 0.245 um)
+     - spec:contention_th23w2_1
+     - caught: drawn and extracted at 0.245 um the set through B and C
+       never completes at sf, so the pass row catches it before the delay
+       row
+   * - The pair PMOS that pulls Z up in ys_th22d_1 at a third: Z rose in
+       3.94 ns at ss, 1.08 V, -40 C.
+     - th22d_pair_pmos_weak (XPZ at 0.15/0.20 um, about a third of the
+       drive, because 0.10 um is under the kit's least width)
+     - spec:contention_delay_th22d_1
+     - caught by 30 ps: Z rises in 1.030 ns at fs against 0.621 ns; the
+       hysteresis bench, whose window is 3 ns, does not catch this fault
+

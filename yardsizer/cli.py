@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import json
 import os
 import platform
@@ -385,6 +386,18 @@ def report_block(out, table_path):
     print(f"wire length: {figures['wire_length_um']:.1f} um")
 
 
+# COMMAND BENCHES THAT SIGNOFF RUNS
+BENCHES = ("hysteresis", "contention", "kit")
+
+
+def run_bench(name):
+    from yardsizer.bench import common
+
+    module = importlib.import_module(f"yardsizer.bench.{name}")
+    for line in module.bench(common.setting()):
+        print(line, flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="yardsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -409,6 +422,8 @@ def main(argv=None):
     block_parser.add_argument("--table", default=str(cells.CELLS_FILE))
     block_parser.add_argument("--out", default=str(block.OUT))
     block_parser.add_argument("--report", action="store_true", help="figures of the routed block in the folder, after the flow")
+    bench_parser = commands.add_parser("bench", help="a bench that signoff runs as a command, at the corner that it sets")
+    bench_parser.add_argument("name", choices=BENCHES)
     args = parser.parse_args(argv)
     try:
         if args.command == "build":
@@ -426,6 +441,8 @@ def main(argv=None):
                 place(names, table)
         elif args.command == "characterise":
             characterise(args.workers, args.out)
+        elif args.command == "bench":
+            run_bench(args.name)
         elif args.command == "block" and args.report:
             report_block(Path(args.out), args.table)
         elif args.command == "block":

@@ -8,6 +8,7 @@ from pathlib import Path
 FIGURE_LINE = re.compile(r"^(\w+) =(.*)$")
 TROUBLE_LINE = re.compile(r"\berror\b|\baborted\b|too small|singular", re.IGNORECASE)
 PLACEHOLDER = re.compile(r"\{\w+\}")
+MISSED_MEASURE = re.compile(r"^Error: measure\s+(\w+)\s+.*: out of interval$")
 
 
 class FigureError(ValueError):
@@ -39,9 +40,21 @@ def read_figures(output, names):
     return figures
 
 
-def trouble(*texts):
-    """Lines of an ngspice run that report an error, an abort or a failed step."""
-    return [line for text in texts for line in text.splitlines() if TROUBLE_LINE.search(line)]
+def trouble(*texts, missable=()):
+    """Lines of an ngspice run that report an error, an abort or a failed step.
+
+    A measure named in missable that found no crossing is left out: its deck sets it beforehand to a value
+    that says so.
+    """
+    found = []
+    for text in texts:
+        for line in text.splitlines():
+            missed = MISSED_MEASURE.match(line.strip())
+            if missed and missed.group(1).lower() in missable:
+                continue
+            if TROUBLE_LINE.search(line):
+                found.append(line)
+    return found
 
 
 def fill(text, values):
@@ -67,7 +80,7 @@ def spiceinit():
     return path
 
 
-def run(text, folder, name="deck.sp", hang=600):
+def run(text, folder, name="deck.sp", hang=600, missable=()):
     """Run one deck in batch in its own folder with the kit's .spiceinit; returns what ngspice printed."""
     if shutil.which("ngspice") is None:
         raise RunError("ngspice is not on PATH")
@@ -85,7 +98,7 @@ def run(text, folder, name="deck.sp", hang=600):
         raise RunError(f"ngspice did not finish {folder / name} within {hang} s") from None
     (folder / "ngspice.out").write_text(result.stdout)
     (folder / "ngspice.err").write_text(result.stderr)
-    found = trouble(result.stdout, result.stderr)
+    found = trouble(result.stdout, result.stderr, missable={measure.lower() for measure in missable})
     if result.returncode != 0 or found:
         report = "\n".join(found) or result.stderr[-2000:]
         raise RunError(f"ngspice exited with {result.returncode} in {folder}:\n{report}")

@@ -1,0 +1,13 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ys_th22_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ys_th22_1 0 0 ;
+  SYMMETRY X Y ;
+  SITE ys_site ;
+END ys_th22_1
+
+END LIBRARY
