@@ -411,10 +411,10 @@ the plan and the specification, without simulation.
        charge-sharing order of each stack, in both stored states, at tt, ff,
        fs and sf. Keeper points that lose state are rejected.
      - Probe on ys_th22_1, then rows of the hysteresis bench.
-     - covered at tt and ss: rows hysteresis_* of every built cell, with
-       every order in both stored states after the stack's inner nodes are
-       trapped (below). ff, fs and sf are not run by the bench, and stay in
-       signoff/pending
+     - covered: rows hysteresis_* of every built cell run every order in
+       both stored states after the stack's inner nodes are trapped (below)
+       at tt and ss, and the project's rows charge_sharing_* run the same
+       cases at ff, fs and sf
 
 We ran the third case on ys_th22_1 with ``python tests/cases/charge_share_probe.py``
 (deck benches/charge_share_probe.sp) on the netlist that ``signoff extract``
@@ -444,8 +444,10 @@ nodes stay near VDD, or lowers every input at once, which traps the set
 network's inner nodes near VSS. It then moves the inputs one at a time in one
 order, every order a case, and the held output must stay within 10 % of its
 rail throughout. The bench runs at typ_1p20V_25C and slow_1p08V_125C, each at
--40 C and 125 C, under signoff. It does not run at ff, fs or sf, where the
-probe trapped the most charge.
+-40 C and 125 C, under signoff. A second bench runs the same cases at ff,
+1.32 V, and at fs and sf, 1.08 V, all at -40 C, where the probe trapped the
+most charge, for rows of the project's own (charge_sharing_*), because the
+locked rows name the signoff corners alone.
 
 Review of the third plan
 ========================

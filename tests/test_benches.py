@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from yardsizer import cells, ngspice
-from yardsizer.bench import common, contention, hysteresis, stimulus
+from yardsizer.bench import common, contention, hysteresis, sharing, stimulus
 from yardsizer.characterise import logic
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -229,6 +229,46 @@ def test_a_figure_that_is_not_finite_fails():
         common.figure_line("contention", "ys_th22_1_worst_ns", float("nan"))
 
 
+def test_contention_prints_the_worst_of_each_corner_and_of_both(monkeypatch, tmp_path):
+    netlist_file = tmp_path / "cells.spice"
+    netlist_file.write_text(".subckt ys_th22_1 A B Z VDD VSS\n.ends\n")
+    setting = common.Setting("typ_1p20V_25C", "tt", 1.2, 25.0, kit_header(), netlist_file, tmp_path)
+    delays = {"fs": (0.2, 0.6), "sf": (0.4, 0.5)}
+
+    def fake(title, header, netlist_path, name, cell, cases, vdd, load, max_step, folder):
+        process = "fs" if "mos_fs" in header else "sf"
+        set_delay, reset_delay = delays[process]
+        return stimulus.Verdict(edges=[stimulus.Edge("pab", "AB rise", "set", set_delay),
+                                       stimulus.Edge("pab", "AB fall", "reset", reset_delay)])
+
+    monkeypatch.setattr(stimulus, "run_cases", fake)
+    lines = contention.bench(setting)
+    assert "ys_th22_1_fs_worst_ns = 0.6" in lines and "ys_th22_1_sf_worst_ns = 0.5" in lines
+    assert "ys_th22_1_worst_ns = 0.6" in lines and "ys_th22_1_set_ns = 0.4" in lines
+    delays.update(fs=(0.2, 0.5), sf=(0.4, 0.6))
+    assert "ys_th22_1_worst_ns = 0.6" in contention.bench(setting)
+
+
+@pytest.mark.parametrize("failing", [None, "ff", "fs", "sf"])
+def test_charge_sharing_passes_only_when_every_corner_does(monkeypatch, tmp_path, failing):
+    netlist_file = tmp_path / "cells.spice"
+    netlist_file.write_text(".subckt ys_th22_1 A B Z VDD VSS\n.ends\n")
+    setting = common.Setting("typ_1p20V_25C", "tt", 1.2, 25.0, kit_header(), netlist_file, tmp_path)
+    seen = []
+
+    def fake(title, header, netlist_path, name, cell, cases, vdd, load, max_step, folder):
+        process = next(process for process, _, _ in sharing.CORNERS if f"mos_{process}" in header)
+        seen.append((process, vdd, ".temp -40" in header))
+        return stimulus.Verdict(faults=["fab: Z flipped"] if process == failing else [])
+
+    monkeypatch.setattr(stimulus, "run_cases", fake)
+    lines = sharing.bench(setting)
+    assert sorted(seen) == [("ff", 1.32, True), ("fs", 1.08, True), ("sf", 1.08, True)]
+    assert (f"ys_th22_1_pass = {0 if failing else 1}") in lines
+    for process, _, _ in sharing.CORNERS:
+        assert f"ys_th22_1_{process}_pass = {0 if process == failing else 1}" in lines
+
+
 # RUNS ON THE EXTRACTED NETLISTS
 def run_contention(tmp_path, name, process, edit=None):
     cell = cell_logic(name)
@@ -295,3 +335,4 @@ def test_state_holding_cells_of_a_netlist(tmp_path):
     path.write_text(".subckt ys_inv_1 A Y VDD VSS\n.ends\n")
     with pytest.raises(common.BenchError):
         stimulus.state_holding(path)
+

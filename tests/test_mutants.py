@@ -15,8 +15,13 @@ PENDING = ROOT / "signoff" / "pending"
 UNIT_TESTS = ["tests/test_template.py", "tests/test_gates.py", "tests/test_cells.py", "tests/test_styles.py",
               "tests/test_draw.py", "tests/test_layout.py", "tests/test_pins.py", "tests/test_verilog.py",
               "tests/test_coverage.py", "tests/test_block.py", "tests/test_characterise.py"]
-# the build's own error path is tested through the command
-COMMAND_TESTS = {"yardsizer/cli.py": ["tests/test_bad_inputs.py"]}
+# the build's own error path is tested through the command, and each bench by its own tests
+COMMAND_TESTS = {
+    "yardsizer/cli.py": ["tests/test_bad_inputs.py"],
+    "yardsizer/bench/stimulus.py": ["tests/test_benches.py"],
+    "yardsizer/bench/sharing.py": ["tests/test_benches.py"],
+    "yardsizer/bench/kit.py": ["tests/test_kit_bench.py"],
+}
 WORKERS = min(4, os.cpu_count() or 1)
 
 

@@ -387,7 +387,7 @@ def report_block(out, table_path):
 
 
 # COMMAND BENCHES THAT SIGNOFF RUNS
-BENCHES = ("hysteresis", "contention", "kit")
+BENCHES = ("hysteresis", "contention", "sharing", "kit")
 
 
 def run_bench(name):

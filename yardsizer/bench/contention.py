@@ -34,9 +34,12 @@ def bench(setting):
         merged.append(verdict)
     lines = report("contention", names, merged)
     for name, verdict in zip(names, merged):
-        worst = verdict.worst()
-        if worst is None:
-            lines.append(f"{name}: no worst delay, because an edge did not switch within {WINDOW:g} ns")
-        else:
-            lines.append(common.figure_line("contention", f"{name}_worst_ns", worst))
+        worst = {"": verdict.worst()}
+        worst.update({f"{process}_": results[name, process].worst() for process, _, _ in CORNERS})
+        for prefix, value in worst.items():
+            if value is None:
+                lines.append(f"{name}: no {prefix.rstrip('_') or 'overall'} worst delay, because an edge did not switch "
+                             f"within {WINDOW:g} ns")
+            else:
+                lines.append(common.figure_line("contention", f"{name}_{prefix}worst_ns", value))
     return lines
