@@ -557,19 +557,22 @@ signoff plants in a copy, builds, extracts and runs:
      - th23w2_reset_narrow (the whole stack at 0.375 um, because the cell
        table sizes it as one)
      - spec:contention_th23w2_1
-     - caught: the reset at fs never completes
+     - caught in the CI run at commit 35e8310 (pass 0); in a local run of
+       the patched copy the resets at fs never completed
    * - The lower set NMOS of the B-C branch of ys_th23w2_1 at a third: the
        set through B and C took 1098 ps at sf, 1.08 V, -40 C.
      - th23w2_set_branch_narrow (XNS3 at 0.245 um)
      - spec:contention_th23w2_1
-     - caught: drawn and extracted at 0.245 um the set through B and C
-       never completes at sf, so the pass row catches it before the delay
-       row
+     - caught in the CI run at commit 35e8310 (pass 0); in a local run of
+       the patched copy, drawn and extracted at 0.245 um, the set through B
+       and C never completed at sf, so the pass row catches it before the
+       delay row
    * - The pair PMOS that pulls Z up in ys_th22d_1 at a third: Z rose in
        3.94 ns at ss, 1.08 V, -40 C.
      - th22d_pair_pmos_weak (XPZ at 0.15/0.20 um, about a third of the
        drive, because 0.10 um is under the kit's least width)
      - spec:contention_delay_th22d_1
-     - caught by 30 ps: Z rises in 1.030 ns at fs against 0.621 ns; the
-       hysteresis bench, whose window is 3 ns, does not catch this fault
+     - caught by 30 ps in the CI run at commit 35e8310: Z rises in
+       1.030 ns at fs against 0.621 ns; in a local run of the patched copy
+       the hysteresis bench, whose window is 3 ns, did not catch it
 

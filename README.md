@@ -157,6 +157,125 @@ The Verilog delays, in ns at 0.3294 ns and 0.0648 pF at typ_1p20V_25C, rise then
 
 ys_th22d_1's Z and Z_N rise slowly: a network pulls one output low through 1.00 um NMOS, and the other rises only through its 0.30 um cross-coupled PMOS, so a rise takes 3.6 times as long as a fall at the middle point and 9.1 ns into 0.3 pF at slow_1p08V_125C with a 0.6408 ns input slew. The tables say so as measured; no sizing was changed here.
 
+## Benches
+
+signoff runs four benches of our own as commands, `yardsizer bench hysteresis`, `sharing`, `contention` and `kit` (yardsizer/bench), each on the netlists that signoff extracts and hands to it. A bench writes its decks from the reference model, runs ngspice with one thread a run and two runs at once, and prints the figures that the locked rows name. An ngspice error, a figure missing from the log, an unparsed one or a netlist without the cell stops the bench with exit status 1, which signoff takes as a failed run.
+
+### Hysteresis
+
+Each state-holding cell gets one transient at the corner and temperature that signoff sets (typ_1p20V_25C and slow_1p08V_125C, each at -40 C and 125 C), with an instance of the cell for each case, its own input sources and 20 fF on each output. Every input edge takes 20 ps.
+
+| case | starts with | then |
+|---|---|---|
+| Z = 1, one for each order of the inputs | every input low | all inputs rise at once (a set), then fall one at a time in that order; the edge before the last is held 10 ns |
+| Z = 0, one for each order of the inputs up to the input that sets the gate | every input high | all inputs fall at once (a reset), then rise one at a time in that order until the gate sets, the rest rise together, and all fall at once |
+
+Raising every input at once turns the reset PMOS off before Y falls, so the inner nodes of the stack are trapped near VDD. Lowering every input at once traps the inner nodes of the set network near VSS. The single-input edges that follow share that charge with Y in every order, which is the charge-sharing case of the later design review. ys_th22_1 and ys_th22d_1 have 4 cases each, ys_th23w2_1 has 11, ys_th23_1 and ys_th33_1 have 12 and ys_thand0_1 has 42.
+
+An output that must hold stays within 10 % of the supply of its rail over its whole window. An output that must switch crosses half the supply within 3 ns and ends the window within 10 % of its new rail. The 3 ns are more than three times the slowest fault-free edge at 20 fF over the 20 corners of the review sweeps (0.77 ns). hysteresis.NAME_pass is 1 when every edge of every case passes, and NAME_set_ns and NAME_reset_ns are the slowest set and reset, from the input's 50 % point to the later output's. The largest time step is 20 ps: on ys_thand0_1 at ss, 1.08 V, -40 C it moved no crossing by more than 4 ps against 5 ps, in a quarter of the time.
+
+In the CI run at commit 35e8310 every cell passed at both corners and both temperatures. Its slowest edges, set then reset, in ns:
+
+| cell | typ -40 C | typ 125 C | slow -40 C | slow 125 C |
+|---|---|---|---|---|
+| ys_th22_1 | 0.156, 0.240 | 0.171, 0.200 | 0.248, 0.468 | 0.256, 0.327 |
+| ys_th23w2_1 | 0.160, 0.280 | 0.175, 0.260 | 0.258, 0.497 | 0.265, 0.421 |
+| ys_th23_1 | 0.189, 0.310 | 0.208, 0.291 | 0.305, 0.549 | 0.316, 0.469 |
+| ys_th33_1 | 0.214, 0.256 | 0.233, 0.238 | 0.358, 0.448 | 0.358, 0.381 |
+| ys_thand0_1 | 0.190, 0.386 | 0.211, 0.348 | 0.303, 0.709 | 0.318, 0.565 |
+| ys_th22d_1 | 0.456, 0.459 | 0.496, 0.500 | 0.762, 0.767 | 0.775, 0.780 |
+
+### Charge sharing at the other corners
+
+The locked hysteresis rows name the signoff corners alone, while the charge-sharing case of the later design review asks for ff, fs and sf as well. `yardsizer bench sharing` runs the hysteresis cases at ff, 1.32 V, and at fs and sf, 1.08 V, all at -40 C, with the same windows and judge, and prints sharing.NAME_pass (every corner) and NAME_ff_pass, NAME_fs_pass and NAME_sf_pass. Rows of our own in signoff/yardsizer.toml (charge_sharing_NAME, at least 1) bind it. They name the typical corner alone, so signoff runs the bench once. In the CI run at commit 35e8310 every cell passed at all three corners. The held outputs there, and in the hysteresis runs, strayed at most 22.6 mV from their rails (ys_thand0_1 at typ_1p20V_25C and 125 C), against the 10 % band of 108 to 132 mV.
+
+### Contention
+
+The contention bench replaces the MOS section, supply and temperature of signoff's header with fs and then sf at 1.08 V and -40 C, where the ratioed fights are hardest (architecture, Contention check). For each path of the set network, which is each product of the gate's set function, an instance starts with every input low, the product's inputs rise together so that the gate sets through that path alone, and they fall together so that it resets through the whole stack. Each edge has a window of 5 ns, five times the locked 1.0 ns bound, so that a late edge is measured and judged by the delay row, and an output that has not crossed half the supply by then counts as one that never switches. contention.NAME_pass is 1 when every edge at both corners switched and settled within 10 %. NAME_worst_ns is the slowest edge at either corner, NAME_fs_worst_ns and NAME_sf_worst_ns the slowest at each, and none of them is printed when an edge did not switch. signoff runs the bench at both of its corners, though no corner bears on it, so the figures are printed twice.
+
+In the CI run at commit 35e8310 every cell switched at both corners, and the slowest edge of every cell is its reset at fs, where the slow PMOS stack fights the fast keeper NMOS (ys_th22d_1: where Z rises through its pair PMOS):
+
+| cell | paths | slowest at fs (ns) | slowest at sf (ns) | slowest set (ns) | slowest reset (ns) |
+|---|---|---|---|---|---|
+| ys_th22_1 | AB | 0.498 | 0.284 | 0.214 | 0.498 |
+| ys_th23w2_1 | A, BC | 0.464 | 0.325 | 0.230 | 0.464 |
+| ys_th23_1 | AB, AC, BC | 0.518 | 0.362 | 0.261 | 0.518 |
+| ys_th33_1 | ABC | 0.428 | 0.358 | 0.358 | 0.428 |
+| ys_thand0_1 | AB, AD, BC | 0.726 | 0.434 | 0.274 | 0.726 |
+| ys_th22d_1 | AB | 0.621 | 0.599 | 0.616 | 0.621 |
+
+### Kit comparison
+
+The kit bench runs each cell beside the smallest composition of kit cells found with the same function and hysteresis (architecture, Kit comparison), at both signoff corners. signoff extracts the kit cells by Magic and hands them to the bench with ours: the netlist of every run names each of sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_nor4_1, sg13g2_o21ai_1, sg13g2_a21oi_1, sg13g2_a22oi_1 and sg13g2_a221oi_1 as extracted by Magic. No kit cell or extraction of one is committed.
+
+| cell | kit composition, output fed back as an input |
+|---|---|
+| ys_th22_1 | Z = nand2(nand2(A, B), o21ai(A, B, Z)) |
+| ys_th23w2_1 | Z = nand2(a21oi(B, C, A), o21ai(B, C, Z)) |
+| ys_th22d_1 | the ys_th22_1 composition, and inv_1 from Z to Z_N |
+| ys_th23_1 | Z = o21ai(nor2(A, B), nor2(C, Z), a22oi(A, B, C, Z)) |
+| ys_th33_1 | Z = nor2(a21oi(A, B, Z), a221oi(A, Z, B, Z, C)) |
+| ys_thand0_1 | Z = a21oi(a21oi(A, D, Z), o21ai(A, C, B), nor4(A, B, C, D)) |
+
+Both sides get the same 20 ps input edges and 5 fF and then 20 fF on each output. At 5 fF every nonempty subset of the inputs rises one at a time in every order and falls in the same order; at 20 fF every input does. Before any ratio, each window of every run is judged against the reference model, on both sides: an output that must hold never crosses half the supply, one that must switch crosses it exactly once, and every output ends its window within 10 % of its rail. A composition or cell that fails stops the bench, so no ratio is printed. An edge that switches an output gets 0.9 ns at 5 fF and 1.5 ns at 20 fF, and one that only moves inner nodes 0.5 ns; against 1.5 ns after every edge, no cycle moved by more than 0.8 % at slow_1p08V_125C.
+
+| figure | definition |
+|---|---|
+| kit.NAME_area_ratio | our LEF footprint over the sum of the composition's LEF footprints |
+| kit.NAME_delay_ratio | the DATA-NULL cycle through the cell, ours over the kit's: the worst set delay plus the worst reset delay over every input order, each from the 50 % point of the input that completes it to that of the later output, and the larger ratio of the two loads |
+| kit.NAME_energy_ratio | the largest ratio over every order and load of the energy of a DATA-NULL cycle: what VDD gives, and VDD times the charge that each input's source gives while the input rises or stays high |
+| kit.NAME_supply_energy_ratio | the same from VDD alone, printed beside it and bound by no row |
+| kit.NAME_cycle_ps_5ff and _20ff, kit.NAME_kit_cycle_ps_5ff and _20ff | the cycles behind the delay ratio |
+
+We count the inputs' charge because a driving gate pays for it from its own supply, and our cells' inputs carry less charge than the compositions'. The choice decides two rows, so it is written down in signoff/pending: from VDD alone ys_th22_1 comes to 1.10 at typ and ys_th23w2_1 to 1.01, over the 1.0 of the locked rows, which pass as printed.
+
+In the CI run at commit 35e8310:
+
+| cell | area | delay (typ, slow) | energy (typ, slow) | energy from VDD (typ, slow) | cycle at typ, ours against the kit's, 5 fF and 20 fF (ps) |
+|---|---|---|---|---|---|
+| ys_th22_1 | 0.718 | 1.116, 1.093 | 0.964, 0.944 | 1.104, 1.072 | 267 / 239, 374 / 347 |
+| ys_th23w2_1 | 0.857 | 1.258, 1.258 | 0.920, 0.915 | 1.014, 1.003 | 312 / 248, 424 / 357 |
+| ys_th22d_1 | 0.750 | 1.504, 1.541 | 1.099, 1.102 | 1.180, 1.179 | 400 / 361, 933 / 620 |
+| ys_th23_1 | 0.842 | 1.212, 1.233 | 0.821, 0.817 | 0.845, 0.839 | 357 / 294, 476 / 463 |
+| ys_th33_1 | 0.627 | 0.950, 0.957 | 0.819, 0.817 | 0.896, 0.890 | 333 / 350, 451 / 480 |
+| ys_thand0_1 | 0.762 | 1.256, 1.240 | 0.828, 0.823 | 0.978, 0.963 | 415 / 330, 540 / 468 |
+
+Only ys_th33_1 meets every kit row. The five other delay rows and the energy row of ys_th22d_1 fail and stay in signoff/pending with their figures. Every semi-static cell loses on its reset, where the PMOS stack fights the keeper NMOS, and ys_th22d_1 on each rise through its 0.30 um pair PMOS, which at 20 fF takes its cycle to 933 ps against 620 ps at typ. The keeper and stack sweeps and the pair sweep are where this is to be won back.
+
+tests/test_kit_bench.py runs the bench on ys_th22_1 at tt with the kit's schematic netlist (not an extraction) and divides the printed cycle times by hand: the ratio must equal the printed one, and each cycle must lie where twice a set or twice a reset delay can't. The same file refuses a composition whose feedback comes from a constant in a real hazard run.
+
+### Faults that the benches must catch
+
+Each fault is a patch in tests/faults that signoff plants in a copy, which it then builds and extracts again. All three come from a random draw of single-device width faults in the extracted cells that no check of the project caught before these benches.
+
+| fault | patch | must fail | caught in the CI run at commit 35e8310 |
+|---|---|---|---|
+| the reset PMOS of ys_th23w2_1 at a third of their width (1.12 to 0.375 um, all three, because the cell table sizes the stack together) | th23w2_reset_narrow.patch | spec:contention_th23w2_1 | contention.ys_th23w2_1_pass = 0 |
+| the lower set NMOS of the B-C branch of ys_th23w2_1 (XNS3) at a third (0.245 um) | th23w2_set_branch_narrow.patch | spec:contention_th23w2_1 | contention.ys_th23w2_1_pass = 0 |
+| the pair PMOS that pulls Z up in ys_th22d_1 (XPZ) at about a third of its drive, drawn 0.15/0.20 um because 0.10 um is under the kit's least width | th22d_pair_pmos_weak.patch | spec:contention_delay_th22d_1 | contention.ys_th22d_1_worst_ns = 1.030, against 0.621 without the fault |
+
+In local runs of the bench on copies with each patch, built and extracted the same way, the first fault left both resets at fs unfinished after 5 ns, and the second left the set through B and C at sf at 16 mV on Z after 5 ns. The second fault therefore fails the pass row before the delay row, where the random draw, whose width was set in the extracted netlist, saw a set of 1098 ps. The third is caught by 30 ps. Drawn at 0.15/0.20 um the device is weaker than the 0.30 um one by its W/L, but not as weak as the 0.10 um device of the draw, which took 3.94 ns at ss, 1.08 V, -40 C. The hysteresis bench does not catch it: in the local run its slowest set at slow_1p08V_125C was 1.21 ns (-40 C) and 1.52 ns (125 C), inside the 3 ns window.
+
+### Second opinions
+
+tests/test_bench_second_opinions.py runs the decks of one cell of each bench a second time with a 1 ps step and wrdata, and our own crossing search on the written waveforms finds each switching edge's latest input crossing and later output crossing. Every delay must agree within 3 ps or 3 %, which a factor of 2 or a set taken for a reset breaks (the sets and resets differ by a factor of about 2). From `pytest -s` in the clone of the CI run at commit 35e8310:
+
+| bench | cell and corner | bench delays (ns) | waveform delays (ns) |
+|---|---|---|---|
+| contention | ys_th23w2_1 at fs, 1.08 V, -40 C, set and reset through A, then through B and C | 0.1554, 0.4585, 0.2103, 0.4638 | 0.1561, 0.4593, 0.2110, 0.4645 |
+| hysteresis | ys_th22_1 at ss, 1.08 V, -40 C, the ten switching edges of its four cases | 0.2405 to 0.4684 | 0.2428 to 0.4753 |
+
+The hysteresis bench's 20 ps step puts its delays at most 7 ps (1.5 %) under those of the 1 ps run. tests/test_kit_energy_opinion.py holds the kit bench's energy to a deck of its own (tests/cases/th22_kit_energy.sp), which meters each source through a 0 V source and integrates its power in .control at a 1 ps step, for ys_th22_1 and its composition at tt and 20 fF with A, then B rising and falling:
+
+| figure | kit bench | deck | bound |
+|---|---|---|---|
+| cycle energy, ours | 73.89 fJ | 73.95 fJ | 5 % |
+| cycle energy, the kit's | 82.80 fJ | 82.88 fJ | 5 % |
+| energy ratio | 0.8923 | 0.8924 | 3 % |
+| VDD alone, ours and the kit's | 65.99 and 63.21 fJ | 66.01 and 63.18 fJ | 5 % |
+
+A doubled or halved figure fails these bounds, and so does the energy with each input's falling charge credited back (the plain integral of every source's power: 67.82 fJ ours, 67.49 fJ the kit's, a ratio of 1.0049).
+
 ## Routed block
 
 `make block` writes a structural Verilog netlist from the cell table (yardsizer/block.py), lets OpenROAD place and route it (flow/block.tcl, run as `openroad -exit`), and merges the cells' GDS into the routed DEF with KLayout and the kit's layer map (flow/stream.py). Everything lands in build/block. signoff's routed check then runs the kit's DRC and LVS on the merged GDS against the database, and checks that the block uses every row cell as it is now drawn.
@@ -224,13 +343,13 @@ doc/block.png was drawn by `make block-picture` (KLayout in batch, flow/picture.
 
 | path | contents |
 |---|---|
-| yardsizer/ | reference model (gates.py), schematics (styles.py), layout (layout/), characterisation and the Liberty writer (characterise/), LEF and Verilog writers, the block's netlist (block.py), the `yardsizer` command |
+| yardsizer/ | reference model (gates.py), schematics (styles.py), layout (layout/), characterisation and the Liberty writer (characterise/), the benches that signoff runs as commands (bench/), LEF and Verilog writers, the block's netlist (block.py), the `yardsizer` command |
 | tech/ | template, cell table, generality table, lclayout technology file (generated), stored placements (generated) |
 | cells/, lef/, verilog/ | committed views, generated by `yardsizer build` and compared with rebuilt ones by signoff |
 | lib/ | committed Liberty of each corner, generated by `yardsizer characterise` and compared with rebuilt ones by signoff |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | flow/ | the block's OpenROAD script, the GDS merge and the picture, both KLayout scripts |
-| benches/ | ngspice benches that signoff runs |
+| benches/ | ngspice decks that signoff runs (tap and fill leakage), and the charge-sharing probe's deck |
 | tests/faults/ | patches that plant a deliberate test bug in a copy, for signoff's faults check |
 | tests/mutants/ | single-line deliberate test bugs, written by tests/make_mutants.py, each applied to a copy, that the tests must catch (tests/test_mutants.py) |
 | tests/cases/bad_inputs/ | bad inputs that the command must refuse with one line (tests/test_bad_inputs.py) |
