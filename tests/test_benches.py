@@ -269,6 +269,12 @@ def test_charge_sharing_passes_only_when_every_corner_does(monkeypatch, tmp_path
         assert f"ys_th22_1_{process}_pass = {0 if process == failing else 1}" in lines
 
 
+@pytest.mark.parametrize("sizes", [None, [1, 5, 3], [5, 1, 3]])
+def test_jobs_return_in_their_own_order_whatever_runs_first(sizes):
+    jobs = [(lambda value: value * 2, (value,)) for value in (1, 2, 3)]
+    assert common.run_all(jobs, sizes=sizes) == [2, 4, 6]
+
+
 # RUNS ON THE EXTRACTED NETLISTS
 def run_contention(tmp_path, name, process, edit=None):
     cell = cell_logic(name)
@@ -301,11 +307,11 @@ def test_an_input_that_never_switches_fails(tmp_path):
 
 
 def test_a_measure_missing_from_the_deck_fails(tmp_path):
-    def drop_echo(text):
-        return "\n".join(line for line in text.splitlines() if not line.startswith('echo "v0_1_z'))
+    def drop_print(text):
+        return "\n".join(line for line in text.splitlines() if line != "print v0_1_z")
 
     with pytest.raises(common.BenchError, match="no value for v0_1_z"):
-        run_contention(tmp_path, "ys_th22_1", "fs", drop_echo)
+        run_contention(tmp_path, "ys_th22_1", "fs", drop_print)
 
 
 def test_a_log_cut_short_fails(tmp_path, monkeypatch):

@@ -74,15 +74,17 @@ def header(text, process=None, vdd=None, temp=None):
     return text
 
 
-def run_all(jobs, workers=WORKERS):
-    """Run (function, arguments) jobs, workers at once; every ngspice run has one thread."""
+def run_all(jobs, workers=WORKERS, sizes=None):
+    """Run (function, arguments) jobs, workers at once, the largest of sizes first so that the workers end
+    together; results in the order of jobs. Every ngspice run has one thread."""
+    order = sorted(range(len(jobs)), key=lambda index: -sizes[index]) if sizes else range(len(jobs))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
-        return [future.result() for future in futures]
+        futures = {index: pool.submit(jobs[index][0], *jobs[index][1]) for index in order}
+        return [futures[index].result() for index in range(len(jobs))]
 
 
 def run_deck(text, folder, names, missable=()):
-    """Figures that one deck echoes, each exactly once; an ngspice error or a missing figure raises BenchError."""
+    """Figures that one deck prints, each exactly once; an ngspice error or a missing figure raises BenchError."""
     try:
         output = ngspice.run(text, folder, missable=missable)
         if not output.strip():

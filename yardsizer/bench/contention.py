@@ -22,7 +22,7 @@ def bench(setting):
             jobs.append((stimulus.run_cases, (title, header, setting.netlist, name, logic, cases, vdd, LOAD, MAX_STEP,
                                               setting.folder / f"{name}_{process}")))
             keys.append((name, process))
-    results = dict(zip(keys, common.run_all(jobs)))
+    results = dict(zip(keys, common.run_all(jobs, sizes=[stimulus.weight(arguments[5]) for _, arguments in jobs])))
 
     merged = []
     for name in names:

@@ -20,7 +20,7 @@ def bench(setting):
         title = f"{name} hysteresis, {setting.corner} at {setting.temp:g} C, {LOAD:g} fF"
         jobs.append((stimulus.run_cases, (title, header, setting.netlist, name, logic, cases, setting.vdd, LOAD,
                                           MAX_STEP, setting.folder / name)))
-    verdicts = common.run_all(jobs)
+    verdicts = common.run_all(jobs, sizes=[stimulus.weight(arguments[5]) for _, arguments in jobs])
     return report("hysteresis", names, verdicts)
 
 

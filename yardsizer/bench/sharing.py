@@ -17,7 +17,7 @@ def bench(setting):
             jobs.append((stimulus.run_cases, (title, header, setting.netlist, name, logic, cases, vdd, hysteresis.LOAD,
                                               hysteresis.MAX_STEP, setting.folder / f"{name}_{process}")))
             keys.append((name, process))
-    results = dict(zip(keys, common.run_all(jobs)))
+    results = dict(zip(keys, common.run_all(jobs, sizes=[stimulus.weight(arguments[5]) for _, arguments in jobs])))
 
     lines = []
     for name in names:

@@ -140,7 +140,7 @@ def measure_name(index, number, pin, what):
 def write_deck(title, header, netlist, name, logic, cases, vdd, load_ff, max_step, waveform=None):
     """One transient with an instance of the cell for each case, each with its own sources and load.
 
-    Returns the deck and the names of the figures it echoes, and the crossings that may be missed.
+    Returns the deck, the names of the figures that it prints, and the crossings that may be missed.
     """
     ports = characterise_deck.subcircuit_ports(netlist, name)
     outputs = [pin for pin, _ in logic.outputs]
@@ -149,7 +149,7 @@ def write_deck(title, header, netlist, name, logic, cases, vdd, load_ff, max_ste
         raise common.BenchError(f"{netlist}: {name} has ports {' '.join(ports)}, not {' '.join(sorted(wanted))}")
     end = max(made.end for made in cases)
     lines = [f"* {title}", header.rstrip(), f".include {Path(netlist).resolve()}", characterise_deck.OPTIONS, "",
-             "* SUPPLIES", "vdd vdd 0 {vdd}", "vss vss 0 0", ""]
+             "* SUPPLIES", f"vdd vdd 0 {vdd:g}", "vss vss 0 0", ""]
     for index, made in enumerate(cases):
         lines.append(f"* CASE {index}: {made.name}")
         for pin in logic.pins:
@@ -185,13 +185,15 @@ def write_deck(title, header, netlist, name, logic, cases, vdd, load_ff, max_ste
                 names.append(level)
             before = after
 
-    lines += [".control", "set num_threads=1", f"tran 1p {end + 0.1:.6g}n 0 {max_step:g}n", *measures]
-    lines += [f'echo "{figure} = $&{figure}"' for figure in names]
+    # print, not echo, because echo keeps five digits: 10 ps of a crossing at 100 ns
+    lines += [".control", "set num_threads=1", f"tran 1p {end + 0.1:.6g}n 0 {max_step:g}n", *measures,
+              "set numdgt=10"]
+    lines += [f"print {figure}" for figure in names]
     if waveform is not None:
         probes = " ".join(f"v({node(index, pin)})" for index in range(len(cases)) for pin in (*logic.pins, *outputs))
         lines.append(f"wrdata {waveform} {probes}")
     lines += [".endc", ".end", ""]
-    return "\n".join(lines).replace("{vdd}", f"{vdd:g}"), names, missable
+    return "\n".join(lines), names, missable
 
 
 # JUDGING
@@ -254,6 +256,11 @@ def judge(figures, logic, cases, vdd):
                 verdict.edges.append(Edge(made.name, step.label, direction, delay))
             before = after
     return verdict
+
+
+def weight(cases):
+    """How much a transient of these cases costs, roughly: instances times length."""
+    return len(cases) * max(made.end for made in cases)
 
 
 def run_cases(title, header, netlist, name, logic, cases, vdd, load_ff, max_step, folder, waveform=None):
