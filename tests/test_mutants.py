@@ -22,6 +22,7 @@ COMMAND_TESTS = {
     "yardsizer/bench/sharing.py": ["tests/test_benches.py"],
     "yardsizer/bench/kit.py": ["tests/test_kit_bench.py"],
 }
+BENCHES = "yardsizer/bench/"
 WORKERS = min(4, os.cpu_count() or 1)
 
 
@@ -49,6 +50,9 @@ def outcome(patch, root):
     if applied.returncode != 0:
         return f"does not apply: {applied.stdout.strip()} {applied.stderr.strip()}"
     tests = COMMAND_TESTS.get(patched_file(patch), UNIT_TESTS)
+    if patched_file(patch).startswith(BENCHES) and not (root / "build").exists():
+        # The bench tests read the extracted netlists and fail where they are missing, which would pass for a catch.
+        (root / "build").symlink_to(ROOT / "build", target_is_directory=True)
     result = subprocess.run([sys.executable, "-m", "pytest", "-x", "-q", "-p", "no:cacheprovider", *tests],
                             cwd=root, env={**os.environ, "PYTHONPATH": str(root)}, capture_output=True, text=True, timeout=900)
     summary = result.stdout.strip().splitlines()[-1] if result.stdout.strip() else ""
