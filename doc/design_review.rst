@@ -16,6 +16,10 @@ for the present cells. Parts of DR9 and DR19 are
 covered, and the status column names what is left of each. Every other finding waits
 for a later part of the work, which the status column names. A third review
 found DR22 to DR25, listed at the end with the later work that covers each.
+The hysteresis, charge-sharing, contention and kit benches now cover DR2 and
+the charge-sharing case of the later review for the built cells, and measure
+the cycle ratio of DR22. The width faults of a random draw that no check
+caught before them are listed at the end.
 
 Findings
 ========
