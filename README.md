@@ -240,7 +240,7 @@ In the CI run at commit 35e8310:
 | ys_th33_1 | 0.627 | 0.950, 0.957 | 0.819, 0.817 | 0.896, 0.890 | 333 / 350, 451 / 480 |
 | ys_thand0_1 | 0.762 | 1.256, 1.240 | 0.828, 0.823 | 0.978, 0.963 | 415 / 330, 540 / 468 |
 
-Only ys_th33_1 meets every kit row. The five other delay rows and the energy row of ys_th22d_1 fail and stay in signoff/pending with their figures. Every semi-static cell loses on its reset, where the PMOS stack fights the keeper NMOS, and ys_th22d_1 on each rise through its 0.30 um pair PMOS, which at 20 fF takes its cycle to 933 ps against 620 ps at typ. The keeper and stack sweeps and the pair sweep are where this is to be won back.
+Only ys_th33_1 meets every kit row. The five other delay rows and the energy row of ys_th22d_1 fail and stay in signoff/pending with their figures. The bench prints the cycles, not their set and reset sides. In the hysteresis and contention runs the reset, where the PMOS stack fights the keeper NMOS, is the slowest edge of every semi-static cell, and ys_th22d_1's outputs rise through its 0.30 um pair PMOS alone, which at 20 fF takes its cycle to 933 ps against 620 ps at typ. The keeper and stack sweeps and the pair sweep are where this is to be won back.
 
 tests/test_kit_bench.py runs the bench on ys_th22_1 at tt with the kit's schematic netlist (not an extraction) and divides the printed cycle times by hand: the ratio must equal the printed one, and each cycle must lie where twice a set or twice a reset delay can't. The same file refuses a composition whose feedback comes from a constant in a real hazard run.
 
