@@ -172,7 +172,7 @@ Each state-holding cell gets one transient at the corner and temperature that si
 
 Raising every input at once turns the reset PMOS off before Y falls, so the inner nodes of the stack are trapped near VDD. Lowering every input at once traps the inner nodes of the set network near VSS. The single-input edges that follow share that charge with Y in every order, which is the charge-sharing case of the later design review. ys_th22_1 and ys_th22d_1 have 4 cases each, ys_th23w2_1 has 11, ys_th23_1 and ys_th33_1 have 12 and ys_thand0_1 has 42.
 
-An output that must hold stays within 10 % of the supply of its rail over its whole window. An output that must switch crosses half the supply within 3 ns and ends the window within 10 % of its new rail. The 3 ns are more than three times the slowest fault-free edge at 20 fF over the 20 corners of the review sweeps (0.77 ns). hysteresis.NAME_pass is 1 when every edge of every case passes, and NAME_set_ns and NAME_reset_ns are the slowest set and reset, from the input's 50 % point to the later output's. The largest time step is 20 ps: on ys_thand0_1 at ss, 1.08 V, -40 C it moved no crossing by more than 4 ps against 5 ps, in a quarter of the time.
+An output that must hold stays within 10 % of the supply of its rail over its whole window. An output that must switch crosses half the supply within 3 ns and ends the window within 10 % of its new rail. The 3 ns are more than three times the slowest fault-free edge at 20 fF over the 20 corners of the review sweeps (0.77 ns). hysteresis.NAME_pass is 1 when every edge of every case passes, and NAME_set_ns and NAME_reset_ns are the slowest set and reset, from the input's 50 % point to the later output's. The largest time step is 20 ps: in a local run on the cells of commit b786723, on ys_thand0_1 at ss, 1.08 V, -40 C, it moved no crossing by more than 4 ps against 5 ps, in a quarter of the time.
 
 In the CI run at commit 35e8310 every cell passed at both corners and both temperatures. Its slowest edges, set then reset, in ns:
 
@@ -217,7 +217,7 @@ The kit bench runs each cell beside the smallest composition of kit cells found 
 | ys_th33_1 | Z = nor2(a21oi(A, B, Z), a221oi(A, Z, B, Z, C)) |
 | ys_thand0_1 | Z = a21oi(a21oi(A, D, Z), o21ai(A, C, B), nor4(A, B, C, D)) |
 
-Both sides get the same 20 ps input edges and 5 fF and then 20 fF on each output. At 5 fF every nonempty subset of the inputs rises one at a time in every order and falls in the same order; at 20 fF every input does. Before any ratio, each window of every run is judged against the reference model, on both sides: an output that must hold never crosses half the supply, one that must switch crosses it exactly once, and every output ends its window within 10 % of its rail. A composition or cell that fails stops the bench, so no ratio is printed. An edge that switches an output gets 0.9 ns at 5 fF and 1.5 ns at 20 fF, and one that only moves inner nodes 0.5 ns; against 1.5 ns after every edge, no cycle moved by more than 0.8 % at slow_1p08V_125C.
+Both sides get the same 20 ps input edges and 5 fF and then 20 fF on each output. At 5 fF every nonempty subset of the inputs rises one at a time in every order and falls in the same order; at 20 fF every input does. Before any ratio, each window of every run is judged against the reference model, on both sides: an output that must hold never crosses half the supply, one that must switch crosses it exactly once, and every output ends its window within 10 % of its rail. A composition or cell that fails stops the bench, so no ratio is printed. An edge that switches an output gets 0.9 ns at 5 fF and 1.5 ns at 20 fF, and one that only moves inner nodes 0.5 ns. In a local run on the cells of commit b786723, against 1.5 ns after every edge, no cycle moved by more than 0.8 % at slow_1p08V_125C.
 
 | figure | definition |
 |---|---|
