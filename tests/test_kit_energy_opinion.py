@@ -112,14 +112,18 @@ def test_the_deck_drives_and_counts_the_bench_cycle(bench):
 
 
 # AGREEMENT
+def each_side_agrees(bench_figures, second, kind, share):
+    for side, label in SIDES.items():
+        problem = disagreement(bench_figures[side], second[f"{kind}_{label}"], share)
+        assert problem is None, f"{label}: {problem}"
+
+
 def test_each_cycle_energy_agrees_with_the_deck(bench, second):
     _, energies, _ = bench
     print(f"\n{NAME} at tt, {LOAD:g} fF, {ORDER}: bench {energies['o'] * 1e15:.2f} fJ ours, "
           f"{energies['k'] * 1e15:.2f} fJ kit; deck {second['energy_ours'] * 1e15:.2f} fJ ours, "
           f"{second['energy_kit'] * 1e15:.2f} fJ kit")
-    for side, label in SIDES.items():
-        problem = disagreement(energies[side], second[f"energy_{label}"], ENERGY_SHARE)
-        assert problem is None, f"{label}: {problem}"
+    each_side_agrees(energies, second, "energy", ENERGY_SHARE)
 
 
 def test_the_energy_ratio_agrees_with_the_deck(bench, second):
@@ -135,9 +139,7 @@ def test_the_supply_energy_agrees_with_the_deck(bench, second):
     _, _, supply = bench
     print(f"\nVDD alone: bench {supply['o'] * 1e15:.2f} fJ ours, {supply['k'] * 1e15:.2f} fJ kit; "
           f"deck {second['supply_ours'] * 1e15:.2f} fJ ours, {second['supply_kit'] * 1e15:.2f} fJ kit")
-    for side, label in SIDES.items():
-        problem = disagreement(supply[side], second[f"supply_{label}"], SUPPLY_SHARE)
-        assert problem is None, f"{label}: {problem}"
+    each_side_agrees(supply, second, "supply", SUPPLY_SHARE)
 
 
 def test_the_inputs_part_agrees_with_the_deck(bench, second):

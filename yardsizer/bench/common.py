@@ -15,6 +15,8 @@ LV_SECTION = re.compile(r"^(\.lib\s+\S*cornerMOSlv\.lib\s+)mos_\w+[ \t]*$", re.I
 TEMP_LINE = re.compile(r"^\.temp[ \t]+\S+[ \t]*$", re.IGNORECASE | re.MULTILINE)
 VDD_LINE = re.compile(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", re.IGNORECASE | re.MULTILINE)
 WORKERS = 2
+EDGE = 0.020                # ns, 0 to 100 % of every input edge of every bench
+BAND = 0.10                 # an output lies within this share of the supply of its rail
 NOT_CROSSED = -1.0          # what a deck sets a crossing time to before the measure that may not find it
 
 

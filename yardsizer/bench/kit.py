@@ -12,7 +12,7 @@ BENCH = "kit"
 CELLS = ("ys_th22_1", "ys_th23w2_1", "ys_th22d_1", "ys_th23_1", "ys_th33_1", "ys_thand0_1")
 LOADS = (5.0, 20.0)         # fF on each output, ours and the kit's
 HAZARD_LOAD = 5.0           # fF of the runs that take every subset of the inputs as well as the DATA-NULL cycles
-RAMP = 0.020                # ns, 0 to 100 % of every input edge
+RAMP = common.EDGE
 # An edge that switches an output gets a window that ends with it settled: at ss, 1.08 V, 125 C the slowest,
 # ys_th22d_1 with 20 fF, is within 4 % of VDD of its rail 1.5 ns after the edge. An edge that the outputs hold
 # through moves inner nodes alone and gets 0.5 ns, which keeps the 392 edges of ys_thand0_1 within the run time.
@@ -25,7 +25,7 @@ TAIL = 0.1                  # ns past the last window, so that no measure falls 
 MAX_STEP = 0.005            # ns
 # Figures are printed, not echoed: echo gives five digits, which is 10 ps of a crossing at 100 ns.
 DIGITS = 10
-BAND = 0.10                 # each output ends each window within this share of VDD of its rail
+BAND = common.BAND          # each output ends each window within this share of VDD of its rail
 SIDES = ("o", "k")          # ours, and the kit's composition
 KIT_OUTPUT = "Y"
 LEF_FOLDER = cells.ROOT / "build" / "lef"

@@ -5,9 +5,9 @@ from pathlib import Path
 from yardsizer.bench import common
 from yardsizer.characterise import deck as characterise_deck
 
-EDGE = 0.020             # ns, rail to rail, every input edge
+EDGE = common.EDGE
 LEAD = 1.0               # ns from the operating point to the first edge
-BAND = 0.10              # an output lies within this share of the supply of its rail
+BAND = common.BAND
 NS = 1e-9
 
 

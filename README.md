@@ -227,7 +227,7 @@ Both sides get the same 20 ps input edges and 5 fF and then 20 fF on each output
 | kit.NAME_supply_energy_ratio | the same from VDD alone, printed beside it and bound by no row |
 | kit.NAME_cycle_ps_5ff and _20ff, kit.NAME_kit_cycle_ps_5ff and _20ff | the cycles behind the delay ratio |
 
-We count the inputs' charge because a driving gate pays for it from its own supply, and our cells' inputs carry less charge than the compositions'. The choice decides two rows, so it is written down in signoff/pending: from VDD alone ys_th22_1 comes to 1.10 at typ and ys_th23w2_1 to 1.01, over the 1.0 of the locked rows, which pass as printed.
+We count the inputs' charge because a driving gate pays for it from its own supply, and our cells' inputs carry less charge than the compositions'. The choice decides two rows, so it is written down in signoff/pending: in the CI run at commit 35e8310, from VDD alone ys_th22_1 comes to 1.10 at typ and ys_th23w2_1 to 1.01, over the 1.0 of the locked rows, which pass as printed.
 
 In the CI run at commit 35e8310:
 
@@ -254,7 +254,7 @@ Each fault is a patch in tests/faults that signoff plants in a copy, which it th
 | the lower set NMOS of the B-C branch of ys_th23w2_1 (XNS3) at a third (0.245 um) | th23w2_set_branch_narrow.patch | spec:contention_th23w2_1 | contention.ys_th23w2_1_pass = 0 |
 | the pair PMOS that pulls Z up in ys_th22d_1 (XPZ) at about a third of its drive, drawn 0.15/0.20 um because 0.10 um is under the kit's least width | th22d_pair_pmos_weak.patch | spec:contention_delay_th22d_1 | contention.ys_th22d_1_worst_ns = 1.030, against 0.621 without the fault |
 
-In local runs of the bench on copies with each patch, built and extracted the same way, the first fault left both resets at fs unfinished after 5 ns, and the second left the set through B and C at sf at 16 mV on Z after 5 ns. The second fault therefore fails the pass row before the delay row, where the random draw, whose width was set in the extracted netlist, saw a set of 1098 ps. The third is caught by 30 ps. Drawn at 0.15/0.20 um the device is weaker than the 0.30 um one by its W/L, but not as weak as the 0.10 um device of the draw, which took 3.94 ns at ss, 1.08 V, -40 C. The hysteresis bench does not catch it: in the local run its slowest set at slow_1p08V_125C was 1.21 ns (-40 C) and 1.52 ns (125 C), inside the 3 ns window.
+In local runs of the benches on copies of the working tree before commit 7d31055 (its hysteresis bench then took 5 ps steps), each with a patch and built and extracted the same way, the first fault left both resets at fs unfinished after 5 ns, and the second left the set through B and C at sf at 16 mV on Z after 5 ns. The second fault therefore fails the pass row before the delay row, where the random draw, whose width was set in the extracted netlist, saw a set of 1098 ps. The third is caught by 30 ps. Drawn at 0.15/0.20 um the device is weaker than the 0.30 um one by its W/L, but not as weak as the 0.10 um device of the draw, which took 3.94 ns at ss, 1.08 V, -40 C. The hysteresis bench does not catch it: in the local run its slowest set at slow_1p08V_125C was 1.21 ns (-40 C) and 1.52 ns (125 C), inside the 3 ns window.
 
 ### Second opinions
 
