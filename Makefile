@@ -10,7 +10,8 @@ PACKAGES = $$($(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproje
 # sources, so a copy of the tree (a fault's copy, say) runs its own.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv build views place placements generality characterise block block-picture signoff test clean
+.PHONY: all venv build views place placements generality characterise block block-picture keeper keeper-check signoff \
+	test clean
 
 all: build characterise block signoff
 
@@ -21,6 +22,13 @@ $(STAMP): pyproject.toml
 	touch $(STAMP)
 
 venv: $(STAMP)
+
+# the keeper loop's plot needs matplotlib, which CI does not install
+STUDY_STAMP := $(VENV)/.study
+$(STUDY_STAMP): $(STAMP)
+	$(BIN)/pip install --quiet $$($(PYTHON) -c 'import tomllib; \
+		print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["optional-dependencies"]["study"]))')
+	touch $(STUDY_STAMP)
 
 build: $(STAMP)
 	$(YARDSIZER) build
@@ -62,6 +70,17 @@ block: build
 
 block-picture:
 	klayout -zz -r flow/picture.py -rd gds_file=build/block/ys_pipeline.gds -rd png_file=doc/block.png
+
+# the keeper sizing loop, outside CI: every point placed by lclayout, drawn, extracted by signoff and measured,
+# KEEPER_WORKERS points at once; it writes build/keeper/pareto.csv, doc/keeper_pareto.md and its plot, and each
+# gate's chosen sizes into tech/cells.toml. It prints the time of each point and the total.
+KEEPER_WORKERS ?= 2
+keeper: build $(STUDY_STAMP)
+	$(YARDSIZER) keeper --workers $(KEEPER_WORKERS) --docs --choose
+
+# two points of ys_th22_1 from stored placements, as the keeper_reads_prelayout fault runs them
+keeper-check: build
+	$(YARDSIZER) keeper ys_th22_1 --points ys_th22_k13,ys_th22_k17 --stored --out build/keeper_check
 
 signoff:
 	signoff run signoff/yardsizer.toml

@@ -150,10 +150,10 @@ def built_names(out):
     return sorted({path.stem for folder, suffix in VIEW_FILES if folder != "lef" for path in (out / folder).glob(f"*.{suffix}")})
 
 
-def slots_of(name, entry, circuit):
+def slots_of(name, entry, circuit, placements=PLACEMENTS):
     how = entry.get("placement")
     if how == "lclayout":
-        return draw.read_placement(PLACEMENTS / f"{name}.json", circuit)
+        return draw.read_placement(Path(placements) / f"{name}.json", circuit)
     if how == "euler":
         return draw.euler_placement(circuit)
     raise BuildError(f"{name}: unknown placement {how!r}")
@@ -179,13 +179,13 @@ def verilog_delays(name, typical):
     return delays, MIDDLE.format(corner=TYPICAL, slew=slew, load=load)
 
 
-def draw_views(name, entry, out, kit_template, kit_rules, typical=None):
+def draw_views(name, entry, out, kit_template, kit_rules, typical=None, placements=PLACEMENTS):
     circuit = styles.schematic(name, entry, kit_template)
     write(out / "cells" / f"{name}.spice", styles.spice(circuit))
 
     raw = out / "draw" / f"{name}.gds"
     if circuit.devices:
-        drawing = draw.draw_circuit(circuit, slots_of(name, entry, circuit), raw, kit_template, kit_rules)
+        drawing = draw.draw_circuit(circuit, slots_of(name, entry, circuit, placements), raw, kit_template, kit_rules)
     else:
         drawing = draw.draw_empty(circuit, entry.get("sites", 1), raw, kit_template)
     # A fill carries no ties, so that it differs from ys_tap_1; its neighbours tie its wells.
@@ -214,7 +214,7 @@ def draw_views(name, entry, out, kit_template, kit_rules, typical=None):
     return width, sites, drawing.metal2
 
 
-def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False, typical=None):
+def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False, typical=None, placements=PLACEMENTS):
     """Every view of one cell, written to a staging folder and moved into out once all are there.
 
     A cell that fails loses every view in out. With keep_schematic, the schematic that this build
@@ -223,7 +223,7 @@ def build_cell(name, entry, out, kit_template, kit_rules, keep_schematic=False, 
     stage = out / STAGE / name
     shutil.rmtree(stage, ignore_errors=True)
     try:
-        width, sites, metal2 = draw_views(name, entry, stage, kit_template, kit_rules, typical)
+        width, sites, metal2 = draw_views(name, entry, stage, kit_template, kit_rules, typical, placements)
         staged = view_paths(name, stage)
         missing = [str(path.relative_to(stage)) for path in staged if not path.is_file()]
         if missing:
@@ -398,6 +398,24 @@ def run_bench(name):
         print(line, flush=True)
 
 
+def run_keeper(args):
+    from yardsizer import keeper
+
+    if args.workers < 1:
+        raise BuildError(f"--workers {args.workers}: at least one point must run at once")
+    only = [name for name in args.points.split(",") if name]
+    _, chosen = keeper.loop(args.gates or keeper.GATES, ROOT / args.out, args.stored, only, args.workers,
+                            docs=args.docs)
+    if args.choose:
+        if only:
+            raise BuildError("--choose takes the whole loop, not --points")
+        for gate, (row, missed) in chosen.items():
+            if row is None:
+                raise BuildError(f"{gate}: no point to choose")
+            keeper.write_choice(gate, row, missed)
+            print(f"{gate}: {row.point.name}'s sizes written into {shown(cells.CELLS_FILE)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="yardsizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -422,6 +440,17 @@ def main(argv=None):
     block_parser.add_argument("--table", default=str(cells.CELLS_FILE))
     block_parser.add_argument("--out", default=str(block.OUT))
     block_parser.add_argument("--report", action="store_true", help="figures of the routed block in the folder, after the flow")
+    keeper_parser = commands.add_parser("keeper", help="the keeper sizing loop: every point laid out, extracted and "
+                                        "measured, a Pareto table and the choice")
+    keeper_parser.add_argument("gates", nargs="*", help="ys_th22_1, ys_th23_1 or ys_th23w2_1 (default all three)")
+    keeper_parser.add_argument("--points", default="",
+                               help="only these first-axis points, by name and comma-separated (no second axis)")
+    keeper_parser.add_argument("--stored", action="store_true", help="placements from tech/placement, not lclayout")
+    keeper_parser.add_argument("--out", default="build/keeper")
+    keeper_parser.add_argument("--workers", type=int, default=2, help="points at once, one ngspice thread each")
+    keeper_parser.add_argument("--docs", action="store_true", help="write doc/keeper_pareto.md and its plot")
+    keeper_parser.add_argument("--choose", action="store_true",
+                               help="write each gate's chosen point into tech/cells.toml")
     bench_parser = commands.add_parser("bench", help="a bench that signoff runs as a command, at the corner that it sets")
     bench_parser.add_argument("name", choices=BENCHES)
     args = parser.parse_args(argv)
@@ -443,6 +472,8 @@ def main(argv=None):
             characterise(args.workers, args.out)
         elif args.command == "bench":
             run_bench(args.name)
+        elif args.command == "keeper":
+            run_keeper(args)
         elif args.command == "block" and args.report:
             report_block(Path(args.out), args.table)
         elif args.command == "block":

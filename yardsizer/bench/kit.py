@@ -110,14 +110,24 @@ def kit_lef():
     return path
 
 
-def area_ratio(name, lef_folder=LEF_FOLDER, kit_path=None):
+def composition(name, kin=None):
+    """The kit composition that a cell faces: its own, or that of the library cell that kin names for it (a
+    keeper loop's point faces its gate's)."""
+    family = (kin or {}).get(name, name)
+    if family not in COMPOSITIONS:
+        raise common.BenchError(f"no kit composition for {name}")
+    return COMPOSITIONS[family]
+
+
+def area_ratio(name, lef_folder=LEF_FOLDER, kit_path=None, kin=None):
     """Our LEF footprint over the summed footprints of the kit composition's cells."""
+    parts = composition(name, kin)
     ours_path = Path(lef_folder) / f"{name}.lef"
     if not ours_path.is_file():
         raise common.BenchError(f"{ours_path} is missing: build the cells first")
     kit_path = kit_path or kit_lef()
     kit_text = kit_path.read_text()
-    kit = sum(footprint(kit_text, part.cell, kit_path) for part in COMPOSITIONS[name])
+    kit = sum(footprint(kit_text, part.cell, kit_path) for part in parts)
     return footprint(ours_path.read_text(), name, ours_path) / kit
 
 
@@ -147,13 +157,13 @@ def instance(label, cell, ports, nets, netlist):
     return f"x{label} {' '.join(nets[port] for port in found)} {cell}"
 
 
-def circuit(name, cell_logic, ports, netlist):
+def circuit(name, cell_logic, ports, netlist, kin=None):
     """Our cell and the kit's composition, each with its own supply."""
     ours = {pin: node("o", pin) for pin in cell_logic.pins}
     ours.update({pin: node("o", pin) for pin, _ in cell_logic.outputs})
     ours.update({"VDD": node("o", "VDD"), "VSS": "0"})
     lines = [instance("ours", name, ports, ours, netlist)]
-    for number, part in enumerate(COMPOSITIONS[name], 1):
+    for number, part in enumerate(composition(name, kin), 1):
         nets = {pin: node("k", net) for pin, net in part.inputs.items()}
         nets.update({KIT_OUTPUT: node("k", part.output), "VDD": node("k", "VDD"), "VSS": "0"})
         lines.append(instance(f"kit{number}", part.cell, ports, nets, netlist))
@@ -307,15 +317,17 @@ def output_level(sense, state):
     return state if sense > 0 else 1 - state
 
 
-def plan(setting, name, cell_logic, load, sequences, part, ports):
+def plan(setting, name, cell_logic, load, sequences, part, ports, kin=None, includes=None):
+    """The deck of one run. It includes setting's netlist, or each file of includes."""
+    includes = [setting.netlist] if includes is None else includes
     edges, cycles = schedule(cell_logic, sequences, load)
     first, _ = cell_logic.start()
     vdd = setting.vdd
     half = vdd / 2
     levels = {"o": cell_logic.pin_levels, "k": dict}
     lines = [f"* {name} beside the kit's composition at {setting.corner}, {load:g} fF on each output, part {part}",
-             common.header(setting.header), f".include {Path(setting.netlist).resolve()}"]
-    lines += circuit(name, cell_logic, ports, setting.netlist)
+             common.header(setting.header), *(f".include {Path(path).resolve()}" for path in includes)]
+    lines += circuit(name, cell_logic, ports, " and ".join(str(path) for path in includes), kin)
     spans = {}
     for side in SIDES:
         points, spans[side] = waveforms(levels[side], first, edges, vdd)
@@ -515,23 +527,30 @@ def compare(plans, results):
 
 
 # BENCH
-def bench(setting, names=CELLS, lef_folder=LEF_FOLDER):
-    unknown = [name for name in names if name not in COMPOSITIONS]
+def measured(setting, names=CELLS, lef_folder=LEF_FOLDER, table=None, kin=None, includes=None):
+    """The figures of each cell by label, the plans that were run, and what they measured by cell.
+
+    table holds the cells' entries (default the cell table), kin maps a cell to the library cell whose kit
+    composition it faces, and includes lists the netlist files of the decks (default setting's netlist).
+    """
+    unknown = [name for name in names if (kin or {}).get(name, name) not in COMPOSITIONS]
     if unknown:
         raise common.BenchError(f"no kit composition for {', '.join(unknown)}")
-    table = cells.load()
-    areas = {name: area_ratio(name, lef_folder) for name in names}
-    netlist = Path(setting.netlist)
-    if not netlist.is_file():
-        raise common.BenchError(f"{netlist} is missing")
-    ports = subcircuits(netlist.read_text())
+    table = cells.load() if table is None else table
+    areas = {name: area_ratio(name, lef_folder, kin=kin) for name in names}
+    includes = [Path(setting.netlist)] if includes is None else [Path(path) for path in includes]
+    ports = {}
+    for netlist in includes:
+        if not netlist.is_file():
+            raise common.BenchError(f"{netlist} is missing")
+        ports.update(subcircuits(netlist.read_text()))
     plans = []
     for name in names:
         cell_logic = logic.of_cell(name, table[name])
         count = {load: 0 for load in LOADS}
         for load, sequences in runs(cell_logic):
             count[load] += 1
-            plans.append(plan(setting, name, cell_logic, load, sequences, count[load], ports))
+            plans.append(plan(setting, name, cell_logic, load, sequences, count[load], ports, kin, includes))
 
     # Longest runs first, so that the two workers end together
     order = sorted(range(len(plans)), key=lambda number: -plans[number].edges[-1].stop)
@@ -545,7 +564,7 @@ def bench(setting, names=CELLS, lef_folder=LEF_FOLDER):
         check(one_plan, figures)
 
     comparisons = compare(plans, results)
-    lines = []
+    found = {}
     for name in names:
         comparison = comparisons[name]
         ours, kit = comparison.cycle_times("o"), comparison.cycle_times("k")
@@ -560,5 +579,17 @@ def bench(setting, names=CELLS, lef_folder=LEF_FOLDER):
         for load in LOADS:
             figures[f"{name}_cycle_ps_{load:g}ff"] = ours[load] * 1e12
             figures[f"{name}_kit_cycle_ps_{load:g}ff"] = kit[load] * 1e12
-        lines += [common.figure_line(BENCH, label, value) for label, value in figures.items()]
+            figures[f"{name}_energy_fj_{load:g}ff"] = max(value for (at, _), value in comparison.energies["o"].items()
+                                                           if at == load) * 1e15
+            figures[f"{name}_worst_ps_{load:g}ff"] = max(comparison.sets["o", load] + comparison.resets["o", load]) * 1e12
+        found[name] = figures
+    return found, plans, comparisons
+
+
+def bench(setting, names=CELLS, lef_folder=LEF_FOLDER):
+    found, _, _ = measured(setting, names, lef_folder)
+    lines = []
+    for name in names:
+        lines += [common.figure_line(BENCH, label, value) for label, value in found[name].items()
+                  if not label.startswith((f"{name}_energy_fj_", f"{name}_worst_ps_"))]
     return lines
