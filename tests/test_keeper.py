@@ -330,3 +330,18 @@ def test_write_choice_refused(tmp_path, name, gate):
     with pytest.raises(keeper.KeeperError):
         keeper.write_choice(gate, chosen_row(), [], path)
     assert path.read_text() == before
+
+
+# REPORT
+def test_markdown_keeps_a_failed_point_with_its_reason():
+    chosen = row("ys_th22_k16")
+    chosen.placement, chosen.mark = "lclayout", "non-dominated"
+    failed = row("ys_th22_k01", failures=["typ_1p20V_25C@-40C: Z did not cross 0.6 V"])
+    failed.placement, failed.mark = "draw.py's Euler order, because lclayout failed", "failed"
+    text = keeper.markdown([chosen, failed], CORNERS, {"ys_th22_1": (chosen, [])}, "main at 0000000", 60.0)
+    assert "Chosen: ys_th22_k16, which meets every locked row" in text
+    lines = [line for line in text.splitlines() if line.startswith("| ys_th22_k01 ")]
+    assert len(lines) == 1
+    assert "failed: typ_1p20V_25C@-40C: Z did not cross 0.6 V" in lines[0]
+    assert "| Euler order |" in lines[0]
+    assert lines[0].endswith("| - |")

@@ -650,6 +650,14 @@ def figure_text(row, key, digits=3):
     return "-" if value is None else f"{value:.{digits}g}"
 
 
+def placed_by(row):
+    if row.placement.startswith("lclayout"):
+        return "lclayout"
+    if row.placement.startswith("draw.py"):
+        return "Euler order"
+    return "-"
+
+
 def markdown(rows, corners, chosen, run, seconds):
     typical, slow = corners[0].name, corners[-1].name
     lines = ["# Keeper sizing loop: every point", "",
@@ -658,6 +666,8 @@ def markdown(rows, corners, chosen, run, seconds):
              "netlist. Delay and energy are the kit comparison's DATA-NULL cycle ratios (the larger load's, and the "
              "worst cycle's), area is the LEF footprint, Qc is the least critical charge of Y over the hold states "
              f"with Y at 0 and at 1 ({typical}, one bisection from {upset.FIRST[0]:g} to {upset.FIRST[1]:g} fC). "
+             "Where lclayout fails its own LVS, the point is placed by draw.py's own Euler order, and pareto.csv "
+             "gives lclayout's failure. "
              f"Contention is the slowest edge at fs and sf, 1.08 V, -40 C. The mark is the Pareto marking over delay "
              f"and energy at {typical}, area and Qc; a failed point stays in the table with its corner and reason.",
              "", "The locked rows that a point must meet are read from signoff/yardsizer.limits.toml. The "
@@ -673,10 +683,10 @@ def markdown(rows, corners, chosen, run, seconds):
             else:
                 lines.append(f"Chosen: {row.point.name}, which meets every locked row that the loop judges.")
             lines.append("")
-        lines += [f"| point | axis | keeper N | keeper P | reset P | output N/P | area um2 | delay {typical} | delay "
+        lines += [f"| point | axis | keeper N | keeper P | reset P | output N/P | placed by | area um2 | delay {typical} | delay "
                   f"{slow} | energy {typical} | energy {slow} | cycle 20 fF ps | Qc Y=0 fC | Qc Y=1 fC | cold edge ns | "
                   "wiring fF | mark | misses |",
-                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+                  "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
         for row in rows:
             if row.point.gate != gate:
                 continue
@@ -684,11 +694,12 @@ def markdown(rows, corners, chosen, run, seconds):
             state = row.mark
             if row.failed:
                 state = "failed: " + (row.error or row.failures[0]).replace("|", "/")
-            missed = "; ".join(miss_text(miss) for miss in row.misses) or "none"
+            missed = "-" if row.failed else "; ".join(miss_text(miss) for miss in row.misses) or "none"
             lines.append(
                 f"| {row.point.name} | {row.point.axis} | {size_text(entry, 'keeper_nmos')} | "
                 f"{size_text(entry, 'keeper_pmos')} | {size_text(entry, 'reset_pmos')} | "
-                f"{entry['output_nmos']['w']:g}/{entry['output_pmos']['w']:g} | {figure_text(row, 'area_um2', 4)} | "
+                f"{entry['output_nmos']['w']:g}/{entry['output_pmos']['w']:g} | {placed_by(row)} | "
+                f"{figure_text(row, 'area_um2', 4)} | "
                 f"{figure_text(row, f'kit.delay_ratio@{typical}')} | {figure_text(row, f'kit.delay_ratio@{slow}')} | "
                 f"{figure_text(row, f'kit.energy_ratio@{typical}')} | {figure_text(row, f'kit.energy_ratio@{slow}')} | "
                 f"{figure_text(row, f'kit.cycle_ps_20ff@{typical}', 4)} | {figure_text(row, 'qcrit_y0_fc', 4)} | "
