@@ -80,7 +80,7 @@ keeper: build $(STUDY_STAMP)
 
 # two points of ys_th22_1 from stored placements, as the keeper_reads_prelayout fault runs them
 keeper-check: build
-	$(YARDSIZER) keeper ys_th22_1 --points ys_th22_k13,ys_th22_k17 --stored --out build/keeper_check
+	$(YARDSIZER) keeper ys_th22_1 --points ys_th22_k21,ys_th22_k24 --stored --out build/keeper_check
 
 signoff:
 	signoff run signoff/yardsizer.toml

@@ -1,7 +1,3 @@
-"""The keeper loop's figures for ys_th22_k17 against a DATA-NULL deck of our own and a second bisection of Y.
-
-This extracts ys_th22_k17 again into build/extracted from its stored placement, and reads the kit under PDK_ROOT.
-"""
 import bisect
 import hashlib
 import os
@@ -16,7 +12,7 @@ from yardsizer.characterise import logic
 from yardsizer.characterise import run as characterisation
 
 GATE = "ys_th22_1"
-POINT = "ys_th22_k17"
+POINT = "ys_th22_k24"
 TYPICAL = "typ_1p20V_25C"
 VDD = 1.2                   # V
 LOAD = 20.0                 # fF on Z

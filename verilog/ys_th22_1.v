@@ -28,8 +28,8 @@ module ys_th22_1 (A, B, Z);
 
   // DELAYS: the middle entries of the typical Liberty (typ_1p20V_25C): input slew 0.3294 ns, load 0.0648 pF
   specify
-    (A => Z) = (0.434, 0.496);
-    (B => Z) = (0.453, 0.524);
+    (A => Z) = (0.350, 0.284);
+    (B => Z) = (0.369, 0.301);
   endspecify
 endmodule
 `endcelldefine

@@ -33,9 +33,9 @@ module ys_th23_1 (A, B, C, Z);
 
   // DELAYS: the middle entries of the typical Liberty (typ_1p20V_25C): input slew 0.3294 ns, load 0.0648 pF
   specify
-    (A => Z) = (0.463, 0.510);
-    (B => Z) = (0.480, 0.540);
-    (C => Z) = (0.492, 0.550);
+    (A => Z) = (0.440, 0.424);
+    (B => Z) = (0.454, 0.447);
+    (C => Z) = (0.464, 0.458);
   endspecify
 endmodule
 `endcelldefine
