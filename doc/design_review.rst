@@ -63,7 +63,9 @@ Cells, flow and studies
        -40 C (rows contention_* and contention_delay_*), and the hysteresis
        rows run at -40 C and 125 C at both signoff corners. The faults
        th23w2_reset_narrow and th23w2_set_branch_narrow must fail
-       contention_th23w2_1. The keeper loop rows wait for the keeper loop
+       contention_th23w2_1. ``make keeper`` switches every keeper point by
+       the same contention bench at fs and sf and by the hysteresis bench at
+       both corners, cold and hot, and lists a point that fails as failed
    * - DR3
      - A swap of the weighted input of ys_th23w2_1 in the schematic passes LVS,
        because the layout follows the schematic. A swap in the stored
@@ -92,7 +94,11 @@ Cells, flow and studies
      - The fault runs a two-point loop on ys_th22_1 from stored placements.
        The full loop runs from ``make keeper``, outside CI.
      - Fault keeper_reads_prelayout and the CI step times.
-     - waits for the keeper loop
+     - covered: the fault runs ``make keeper-check`` (ys_th22_k21 and
+       ys_th22_k24 from stored placements) in a clean copy, where it passes,
+       and in the patched copy, where it fails; the full loop ran from
+       ``make keeper`` on main at 180d094, 104 points in 15.7 min on six
+       workers
    * - DR6
      - lclayout reads no transistor from an X card and takes every SG13_LV_*
        class as PMOS, so its own LVS refuses every cell.
@@ -130,8 +136,9 @@ Cells, flow and studies
        and both generators draw the boundary points.
      - tech/lclayout_tech.py column pitch 0.96 um, and the keeper corners of
        the generality run (see below)
-     - column pitch and drawing covered, keeper table waits for the keeper
-       loop
+     - covered: the keeper table gives the placement of each point;
+       lclayout failed its own LVS on every keeper of 0.73 um or longer,
+       which draw.py then placed by its Euler order
    * - DR10
      - The bisection never checks its bracket, so two runs that share a top
        which never upsets agree on an invented charge. Its stop rule leaves
@@ -142,7 +149,9 @@ Cells, flow and studies
        hi/lo <= 1.005 and reports the geometric midpoint. An ngspice error is
        an error.
      - Unit test on a synthetic threshold, with bracket and error cases.
-     - waits for the upset study
+     - the bisection is built, with those tests (tests/test_upset.py), and
+       the keeper loop takes it on Y; the upset study (Z, the second
+       bisection of every node, node spacing) waits
    * - DR11
      - Digest and wiring read from build/extracted rather than from the file
        that the deck included miss a patch that only changes the include, and
@@ -151,7 +160,9 @@ Cells, flow and studies
      - Digest and wiring come from the netlist named in the deck as run and
        are compared with the digest of the extracted netlist.
      - Fault keeper_reads_prelayout, caught in the patched copy.
-     - waits for the keeper loop
+     - covered: the loop reads each deck as run, digests the file that
+       defines the point's subcircuit, and fails the loop where it is not
+       build/extracted/NAME.spice
 
 The swap faults of DR3 come from tests/faults/swap_weighted_input.patch,
 which swaps the A and B pin labels that the post-step places on ys_th23w2_1.
@@ -164,8 +175,8 @@ different.
 Some cases were handled by sizing rather than by a change to the plan:
 
 * The first keeper points (keeper NMOS as wide as the output inverter's) do
-  not reset at tt even with 2.24 um reset PMOS. The keeper loop keeps these
-  rows as failed.
+  not reset at tt. The keeper loop keeps these rows as failed, with the run
+  and the reason.
 * The three-high reset stack of TH23w2d does not reset at 0.15 um (Z stays at
   0.84 V at tt), so stack devices start at 0.30 um.
 * The pSD edge beside the NWell edge leaves a window of about 0.02 um with
@@ -248,8 +259,9 @@ dogbone diffusion for narrow devices and with long gates. The generality run
 corners of ys_th22_1 at W = 0.15 um with L = 0.13, 0.58 and 1.0 um, and all
 three passed drc and lvs. lclayout's own routing failed its LVS on the 1.0 um
 keeper, so that corner is placed by draw.py's own Euler order, and
-tech/generality.toml gives the reason. The keeper loop is not built yet, so
-the keeper table of DR9 waits for it.
+tech/generality.toml gives the reason. The keeper loop falls back to the same
+Euler order where lclayout fails, and its table names the placement of every
+point.
 
 Row ends of the routed block
 ----------------------------
@@ -512,7 +524,8 @@ kit's models.
        0.15 um). Only points that meet every locked row at both corners are
        chosen.
      - The keeper loop's table; the locked kit_energy rows.
-     - waits for the keeper loop (listed in signoff/pending)
+     - covered for ys_th22_1, ys_th23_1 and ys_th23w2_1: their chosen points
+       have energy ratios of 0.90, 0.80 and 0.95 at tt (run at 180d094)
    * - DR25
      - Choosing the keeper on first-axis figures and then holding it
        conflicts with the 8.8 fC floor: Y of ys_th23w2_1 holds 9.16 fC at
@@ -523,7 +536,9 @@ kit's models.
        those that meet the locked rows (critical charge, contention,
        hysteresis, kit ratios).
      - The keeper loop's table and its choice test.
-     - waits for the keeper loop (listed in signoff/pending)
+     - covered: the loop chooses over both axes among the points that meet
+       the locked rows; ys_th23w2_1's chosen point misses its kit delay row
+       by 1.8 % (tt) and 2.7 % (ss) and stays in signoff/pending
 
 The review did not show the margins of the Metal2 trunks or the cost of the
 trunk search. The present work draws the trunks to the kit's Mn rules from

@@ -224,7 +224,7 @@ def test_crash_in_a_cell_leaves_no_view_and_no_stage(good, tmp_path, monkeypatch
     out = tmp_path / "build"
     shutil.copytree(good / "build", out)
 
-    def crash(name, entry, stage, kit_template, kit_rules, typical=None):
+    def crash(name, entry, stage, kit_template, kit_rules, typical=None, placements=None):
         (stage / "cells").mkdir(parents=True)
         (stage / "cells" / f"{name}.spice").write_text("* half a build\n")
         raise KeyError("planted")

@@ -86,8 +86,9 @@ def test_contention_delays_of_th23w2_at_fs(tmp_path):
     verdict, theirs = compare(tmp_path, "ys_th23w2_1", cases, header, 1.08, contention.LOAD, contention.MAX_STEP)
     print(f"\nys_th23w2_1 at fs, 1.08 V, -40 C: bench {[round(edge.delay, 4) for edge in verdict.edges]} ns, "
           f"waveform {[round(delay, 4) for delay in theirs]} ns")
-    # the reset through three PMOS against the keeper is the slow edge
-    assert verdict.worst("reset") > 1.5 * verdict.worst("set")
+    # The reset through three PMOS against the keeper is still the slow edge, far more than the agreement apart
+    # from the set, so a set taken for a reset fails the comparison above.
+    assert verdict.worst("reset") > 1.15 * verdict.worst("set")
 
 
 def test_hysteresis_delays_of_th22_at_the_slow_corner_cold(tmp_path):

@@ -291,7 +291,8 @@ def run_contention(tmp_path, name, process, edit=None):
 def test_th22_switches_at_fs(tmp_path):
     verdict = run_contention(tmp_path, "ys_th22_1", "fs")
     assert verdict.passed, verdict.faults
-    assert 0.05 < verdict.worst("set") < verdict.worst("reset") < 1.0
+    # with the keeper loop's 1.90 um reset stack the set is the slower edge at fs
+    assert 0.05 < verdict.worst("reset") < verdict.worst("set") < 1.0
 
 
 def test_an_input_that_never_switches_fails(tmp_path):

@@ -324,9 +324,9 @@ def test_the_printed_ratio_is_the_cycle_times_divided_by_hand(measured):
                                                              rel=1e-5)
     assert figures["ys_th22_1_area_ratio"] == pytest.approx(TH22_AREA, rel=1e-5)
 
-    # Review probes gave about 271 ps for ours and 249 ps for the kit at 5 fF with 50 ps edges. Twice the set
+    # The local signoff run at 187bea3 gave 183.8 ps for ours and 238.8 ps for the kit at 5 fF. Twice the set
     # delay or twice the reset delay of either falls outside these bands.
-    assert 230 < ours["5ff"] < 300
+    assert 150 < ours["5ff"] < 230
     assert 215 < theirs["5ff"] < 300
     assert ours["20ff"] > ours["5ff"] + 50
     assert theirs["20ff"] > theirs["5ff"] + 50

@@ -26,7 +26,8 @@ def test_figures_of_the_routed_block_against_openroad():
     wire = re.findall(r"^Total wire length = (\d+) um\.$", log, re.MULTILINE)
     area = re.findall(r"^Design area (\d+) um\^2 (\d+)% utilization\.$", log, re.MULTILINE)
     assert wire and area, "the flow's log has no wire length or design area"
-    assert abs(figures["wire_length_um"] - float(wire[-1])) <= 0.5
+    # OpenROAD prints the wire length cut to whole um
+    assert 0 <= figures["wire_length_um"] - float(wire[-1]) < 1
     assert abs(figures["cell_area_um2"] - float(area[-1][0])) <= 0.5
     assert abs(figures["utilisation_pct"] - float(area[-1][1])) <= 0.5
 

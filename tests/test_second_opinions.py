@@ -147,8 +147,8 @@ def test_th22_internal_power_against_a_run_of_its_own(typical):
           f"fall_power {fall * 1e15:.2f} fJ against {reset_energy * 1e15:.2f} fJ")
     assert rise == pytest.approx(set_energy, rel=0.1)
     assert fall == pytest.approx(reset_energy, rel=0.1)
-    # The two edges differ by more than the tolerance, so a swapped pair fails
-    assert abs(rise - fall) > 0.25 * max(abs(rise), abs(fall))
+    # The two edges differ by more than twice the tolerance, so a swapped pair fails
+    assert abs(rise - fall) > 0.2 * max(abs(rise), abs(fall))
 
 
 # LEAKAGE: A DC OPERATING POINT

@@ -30,7 +30,7 @@ def test_th22_stacks_mirror():
     device = {item.name: item for item in circuit.devices}
     assert (device["XNS2"].gate, device["XNS2"].source) == ("A", "VSS")
     assert (device["XPR1"].gate, device["XPR1"].drain) == ("A", "VDD")
-    assert device["XNK"].w == pytest.approx(0.30) and device["XNK"].l == pytest.approx(0.58)
+    assert device["XNK"].w == pytest.approx(0.15) and device["XNK"].l == pytest.approx(0.43)
 
 
 def test_set_network_conducts_exactly_on_set():

@@ -452,7 +452,7 @@ def extract(point, out):
     target.unlink(missing_ok=True)
     if shutil.which("signoff") is None:
         raise KeeperError("signoff is not on PATH")
-    result = subprocess.run(["signoff", "extract", str(config.relative_to(ROOT)), point.name], cwd=ROOT,
+    result = subprocess.run(["signoff", "extract", os.path.relpath(config, ROOT), point.name], cwd=ROOT,
                             capture_output=True, text=True, timeout=600)
     if result.returncode != 0 or not target.is_file():
         raise KeeperError(f"signoff extract of {point.name} failed (exit {result.returncode}): "

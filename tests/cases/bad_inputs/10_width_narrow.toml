@@ -6,4 +6,4 @@ removes = ["ys_th22_1"]
 [[edit]]
 file = "tech/cells.toml"
 section = "ys_th22_1"
-replace = ["keeper_pmos = { w = 0.30, l = 0.13 }", "keeper_pmos = { w = 0.10, l = 0.13 }"]
+replace = ["keeper_pmos = { w = 0.15, l = 0.13 }", "keeper_pmos = { w = 0.10, l = 0.13 }"]

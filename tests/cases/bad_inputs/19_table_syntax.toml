@@ -1,6 +1,6 @@
 # a gate name without its quotes
 command = ["build"]
-says = ["tech/cells.toml", "line 5"]
+says = ["tech/cells.toml", "line 7"]
 removes = ["*"]
 
 [[edit]]

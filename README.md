@@ -13,7 +13,7 @@ make test   # the tests
 
 The first `make` makes a Python 3.11 venv in .venv and installs the packages that pyproject.toml lists, quietly, in about a minute (62 s in the venv step of the clean-clone CI run at commit b161584): lclayout 0.0.18, the klayout module 0.29.12 and pytest. We pin that klayout because lclayout 0.0.18 stopped in its notch filling with 0.30.12 in the probe recorded in the plan. yardsizer itself is not installed. Make runs it from the tree as `.venv/bin/python -m yardsizer`, with the tree on PYTHONPATH, and so can you.
 
-`make characterise` writes the Liberty of both corners into build/lib (see Characterisation below). `make block` routes the block of every row cell (see Routed block below), and `make block-picture` draws it into doc/block.png. `make views` copies the built Liberty, schematics, LEF, Verilog and lclayout technology file over the committed ones after a change. It copies the Liberty first and builds again, so that the committed Verilog takes its delays from the committed Liberty. `make place CELL=ys_inv_1` lets lclayout place a cell afresh and stores the placement in tech/placement. `make placements` places every cell again and fails when a placement differs from the stored one, and `make generality` draws the gates of tech/generality.toml and runs drc and lvs on them.
+`make characterise` writes the Liberty of both corners into build/lib (see Characterisation below). `make block` routes the block of every row cell (see Routed block below), and `make block-picture` draws it into doc/block.png. `make views` copies the built Liberty, schematics, LEF, Verilog and lclayout technology file over the committed ones after a change. It copies the Liberty first and builds again, so that the committed Verilog takes its delays from the committed Liberty. `make place CELL=ys_inv_1` lets lclayout place a cell afresh and stores the placement in tech/placement. `make placements` places every cell again and fails when a placement differs from the stored one, and `make generality` draws the gates of tech/generality.toml and runs drc and lvs on them. `make keeper` runs the keeper sizing loop (see Keeper sizing loop below). Its plot needs matplotlib 3.11.2, which it installs into the venv from the `study` extra of pyproject.toml; CI does not install it.
 
 An input that the tool can't use stops it with one line that names the file, the cell and the key, and exit status 1. This holds for the cell table, the template (checked against the kit's rules on every build), PDK_ROOT and cell names. A cell's views are written to build/.stage and moved into build/ together once all are written. A cell that fails loses every view in build/, so no check can pass on views that the present source can't build. `yardsizer views` copies all the views or none.
 
@@ -39,9 +39,9 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 
 | cell | function | placement | width (um) | area (um2) | Metal2 (um2) |
 |---|---|---|---|---|---|
-| ys_th22_1 | semi-static TH22, set AB, keeper NMOS 0.30/0.58 um | lclayout | 3.36 | 16.93 | 0 |
-| ys_th23w2_1 | semi-static TH23w2, set A + BC, keeper NMOS 0.15/0.58 um | lclayout | 4.32 | 21.77 | 0 |
-| ys_th23_1 | semi-static TH23, set AB + AC + BC, keeper NMOS 0.15/0.58 um | lclayout | 5.76 | 29.03 | 0.382 |
+| ys_th22_1 | semi-static TH22, set AB, reset PMOS 1.90 um, inverter 1.11/1.68 um, keeper NMOS 0.15/0.43 um, keeper PMOS 0.15 um | lclayout | 3.36 | 16.93 | 0 |
+| ys_th23w2_1 | semi-static TH23w2, set A + BC, reset PMOS 1.90 um, keeper NMOS 0.15/0.63 um, keeper PMOS 0.15 um | lclayout | 4.32 | 21.77 | 0 |
+| ys_th23_1 | semi-static TH23, set AB + AC + BC, reset PMOS 1.50 um, keeper NMOS 0.15/0.63 um, keeper PMOS 0.15 um | lclayout | 5.76 | 29.03 | 1.340 |
 | ys_th33_1 | semi-static TH33, set ABC, keeper NMOS 0.15/0.58 um | lclayout | 3.84 | 19.35 | 0 |
 | ys_thand0_1 | semi-static THand0, set AB + BC + AD, reset PMOS 1.25 um, keeper NMOS 0.15/0.58 um | lclayout | 5.76 | 29.03 | 3.287 |
 | ys_th22d_1 | differential TH22, set AB, reset A_N B_N, outputs Z and Z_N | lclayout | 4.32 | 21.77 | 0 |
@@ -50,7 +50,7 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 | ys_fill_1 | rails, NWell and pSD | none | 0.48 | 2.42 | 0 |
 | ys_fill_2 | rails, NWell and pSD | none | 0.96 | 4.84 | 0 |
 
-ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit 3ca4bed, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th23w2_1 come from a pre-layout contention probe (tests/cases/th23w2_contention_probe.py) at fs and sf, 1.08 V, -40 C, and tech/cells.toml gives its margins. Those of ys_th23_1, ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. In local runs of that probe on the sources of commit 3ca4bed, the least margin is 307 mV for ys_th23_1 (reset at fs), 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
+ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit 3ca4bed, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th22_1, ys_th23_1 and ys_th23w2_1 are the keeper loop's choice (see Keeper sizing loop), and their widths and Metal2 areas come from the build at commit 187bea3. Unless a row says otherwise, a semi-static cell has 0.74 um set NMOS, a 1.12 um reset stack, a 0.74/1.12 um output inverter and a 0.30 um keeper PMOS. The sizes of ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. In local runs of that probe on the sources of commit 3ca4bed, the least margin is 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
 
 The fill cells carry the template's NWell and pSD, so that any gap that they fill keeps NW.b and pSD.k, but no ties. Every other cell carries its own, and a fill with ties would be ys_tap_1 again. Their LEF class is CORE SPACER, as for the kit's fill cells. Like the tap, they have no logic, and signoff runs a stated bench on them in its place (benches/fill.sp, the current from VDD to VSS of each, at most 1 nA).
 
@@ -276,6 +276,37 @@ The hysteresis bench's 20 ps step puts its delays at most 7 ps (1.5 %) under tho
 
 A doubled or halved figure fails these bounds, and so does the energy with each input's falling charge credited back (the plain integral of every source's power: 67.82 fJ ours, 67.49 fJ the kit's, a ratio of 1.0049).
 
+## Keeper sizing loop
+
+`make keeper` sizes ys_th22_1, ys_th23_1 and ys_th23w2_1 by the keeper loop of yardsizer/keeper.py, outside CI. It starts from each gate's entry in tech/cells.toml and makes every point a cell of its own (ys_th22_k01 and so on). lclayout places it, draw.py draws it, `signoff extract` extracts it through a configuration that the loop writes under build/keeper/configs, and our own ngspice runs measure that extracted netlist, one thread a run and KEEPER_WORKERS points at once (default 2). Where lclayout fails its own LVS, the point is placed by draw.py's own Euler order, and the table says so.
+
+| axis | points |
+|---|---|
+| keeper | the keeper NMOS from the output NMOS's width down to 0.15 um in steps of 0.05 um at L = 0.13 um, then longer at 0.15 um in steps of 0.10 um up to 1.0 um (22 points at a 0.74 um output NMOS); a width under 0.15 um or a length over 1.0 um is refused |
+| stack | at the two best keeper points (those that pass every run, fewest misses of rows other than the kit's, then the least kit delay ratio), the reset PMOS at 1.30, 1.50, 1.70 and 1.90 um, the last one finger of the P row |
+| inverter | at the widest stack that draws and passes, the output inverter at 1.11/1.68 and 1.48/2.24 um, where the 20 fF cycle ratio is the larger of the two loads' at some corner |
+| keeper pmos | the keeper PMOS at 0.15 um, at that stack and at each inverter point |
+
+Each point gets the figures of the locked rows that name its gate, measured the way the benches measure them: the hysteresis bench at both corners at -40 C and 125 C, the contention bench at fs and sf, 1.08 V, -40 C (switching and the slowest edge), the kit comparison at both corners (area, DATA-NULL cycle and energy ratios, with the cycles and energies themselves), and the critical charge of Y in every hold state at typ_1p20V_25C. The critical charge is a bisection (yardsizer/bench/upset.py). A double exponential of 5 ps rise and 50 ps fall pushes charge into Y at 0 or draws it out of Y at 1, and an upset is Z still wrong 2 ns later. Both ends of the bracket, 1 and 1000 fC, run first, the search stops at hi/lo <= 1.005 and gives the geometric mean, and every hold state runs in one deck, an instance each. A sense source checks that the pulse carries its nominal charge within 5 %. A point that does not switch or hold, or that does not draw, stays in the table as failed, with its run and reason.
+
+Every row carries the sha256 digest and the summed capacitance of the netlist that its decks included, read from the decks as run. A deck that included any other netlist than build/extracted/NAME.spice fails the loop with exit status 1, after the table is written.
+
+The loop marks the non-dominated points over the kit delay and energy ratios at typ_1p20V_25C, the area and Y's least critical charge. A failed point keeps its row and dominates nothing, and a point that lacks one of those figures fails. The choice is made over both axes together, among the points that meet every locked row that the loop judges at both corners, by the least kit delay ratio (the worse corner's), then energy, then area. Where none does, the point with the least excess over any row is chosen and its misses are listed. The agreement of two bisections (upset_agree) is not judged by the loop, which takes one bisection a point. With `--choose` (as `make keeper` runs it) the chosen sizes and the reason go into tech/cells.toml. The library cells are then placed again with `make place` and built as before.
+
+`make keeper` on main at 180d094 with KEEPER_WORKERS=6 ran 104 points in 15.7 min (88 min of point time, 24 to 111 s for a point that draws) and wrote doc/keeper_pareto.md, doc/keeper_pareto.png and build/keeper/pareto.csv. An earlier run on main at e774792 gave the same figures in every column. lclayout failed its own LVS on every point with a keeper of 0.73 um or longer, and draw.py placed those by its Euler order. draw.py found no routing for TH23 with its stack at 1.70 or 1.90 um, nor for TH22 with a 1.48/2.24 um inverter, and those points are listed as failed.
+
+| gate | chosen point | keeper NMOS, PMOS | reset PMOS | output N/P | delay ratio tt, ss | energy ratio tt, ss | Qc of Y at 0, at 1 (fC) | slowest cold edge (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ys_th22_1 | ys_th22_s12 | 0.15/0.43, 0.15/0.13 | 1.90 | 1.11/1.68 | 0.770, 0.774 | 0.901, 0.894 | 10.13, 9.89 | 0.187 |
+| ys_th23_1 | ys_th23_s09 | 0.15/0.63, 0.15/0.13 | 1.50 | 0.74/1.12 | 0.983, 0.999 | 0.797, 0.788 | 10.13, 10.98 | 0.338 |
+| ys_th23w2_1 | ys_th23w2_s10 | 0.15/0.63, 0.15/0.13 | 1.90 | 0.74/1.12 | 1.018, 1.027 | 0.946, 0.936 | 9.99, 10.58 | 0.263 |
+
+ys_th22_1 and ys_th23_1 meet every row that the loop judges. No point of ys_th23w2_1 meets its kit delay row. Its 5 fF cycle sets the ratio (252.8 against 248.3 ps at tt), so the loop tried no wider inverter, and the chosen point misses by 1.8 % at tt and 2.7 % at ss. The miss stays in signoff/pending. At L = 0.13 um, keepers of 0.39 um and wider (TH22) and of 0.24 um and wider (TH23 and TH23w2) do not reset at tt, and the next ones, down to 0.29 um for TH22 and to 0.15/0.23 um for the other two, do not reset at fs. A longer keeper speeds the reset and lowers Y's critical charge with Z = 1, so the floor of 8.8 fC stops TH22's first axis at 0.15/0.43 um (8.97 fC). A wider stack and a narrower keeper PMOS then bring the delay down while the charge on Y stays over 9.4 fC.
+
+`make keeper-check` runs the loop on two points of ys_th22_1 (ys_th22_k21 and ys_th22_k24, keepers of 0.15/0.13 and 0.15/0.43 um at the library's other sizes) from the placements stored in tech/placement, and writes build/keeper_check/pareto.csv. The stored placements are the loop's own (`generated_by` says so) and must be placed again when ys_th22_1's entry changes. signoff runs it as the fault keeper_reads_prelayout, in a clean copy, where it must pass, and with tests/faults/keeper_reads_prelayout.patch, which points the decks at the pre-layout schematic, where it must fail with the digest line.
+
+tests/test_keeper.py and tests/test_upset.py hold the steps, the Pareto marking (unequal points in both orders, a tie, a failed point), the choice, the locked rows read from the limits file, the digest and wiring of the decks as run, and the bisection on a synthetic threshold with its bracket and error cases. tests/test_keeper_second_opinions.py builds and measures ys_th22_k24 as the CI check does and compares it with runs of its own: a DATA-NULL deck whose crossings and supply and input charges are found in Python from wrdata, and a second bisection of Y from 0.5 to 300 fC.
+
 ## Routed block
 
 `make block` writes a structural Verilog netlist from the cell table (yardsizer/block.py), lets OpenROAD place and route it (flow/block.tcl, run as `openroad -exit`), and merges the cells' GDS into the routed DEF with KLayout and the kit's layer map (flow/stream.py). Everything lands in build/block. signoff's routed check then runs the kit's DRC and LVS on the merged GDS against the database, and checks that the block uses every row cell as it is now drawn.
@@ -343,7 +374,7 @@ doc/block.png was drawn by `make block-picture` (KLayout in batch, flow/picture.
 
 | path | contents |
 |---|---|
-| yardsizer/ | reference model (gates.py), schematics (styles.py), layout (layout/), characterisation and the Liberty writer (characterise/), the benches that signoff runs as commands (bench/), LEF and Verilog writers, the block's netlist (block.py), the `yardsizer` command |
+| yardsizer/ | reference model (gates.py), schematics (styles.py), layout (layout/), characterisation and the Liberty writer (characterise/), the benches that signoff runs as commands (bench/), the keeper loop (keeper.py), LEF and Verilog writers, the block's netlist (block.py), the `yardsizer` command |
 | tech/ | template, cell table, generality table, lclayout technology file (generated), stored placements (generated) |
 | cells/, lef/, verilog/ | committed views, generated by `yardsizer build` and compared with rebuilt ones by signoff |
 | lib/ | committed Liberty of each corner, generated by `yardsizer characterise` and compared with rebuilt ones by signoff |
@@ -353,4 +384,4 @@ doc/block.png was drawn by `make block-picture` (KLayout in batch, flow/picture.
 | tests/faults/ | patches that plant a deliberate test bug in a copy, for signoff's faults check |
 | tests/mutants/ | single-line deliberate test bugs, written by tests/make_mutants.py, each applied to a copy, that the tests must catch (tests/test_mutants.py) |
 | tests/cases/bad_inputs/ | bad inputs that the command must refuse with one line (tests/test_bad_inputs.py) |
-| doc/ | design review table, picture of the routed block |
+| doc/ | design review table, picture of the routed block, the keeper loop's table and plot (written by `make keeper`) |
