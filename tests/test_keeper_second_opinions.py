@@ -10,6 +10,7 @@ from yardsizer import cells, keeper, ngspice, rules, template
 from yardsizer.bench import kit, upset
 from yardsizer.characterise import logic
 from yardsizer.characterise import run as characterisation
+from opinion import disagreement
 
 GATE = "ys_th22_1"
 POINT = "ys_th22_k24"
@@ -27,16 +28,6 @@ CYCLE_SHARE = 0.02
 EDGE_SHARE = 0.02
 ENERGY_SHARE = 0.03
 CHARGE_SHARE = 0.05
-
-
-def disagreement(bench, own, share):
-    """What is wrong with a loop figure against ours, or None where it lies within share of it."""
-    if not (bench > 0 and own > 0):
-        return f"{bench!r} against {own!r}: not two positive figures"
-    off = bench / own - 1
-    if abs(off) > share:
-        return f"{bench:.5g} is {off:+.2%} from our {own:.5g}, beyond {share:.0%}"
-    return None
 
 
 # THE LOOP'S POINT

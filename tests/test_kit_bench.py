@@ -376,3 +376,17 @@ def test_the_hazard_run_refuses_a_composition_with_its_feedback_from_a_constant(
     with pytest.raises(common.BenchError, match=r"kit's composition for ys_th22_1 at 5 fF, "
                                                 r"sequence 'raise A B, lower A B', edge 3 \(A falls\): Z ends at"):
         kit.bench(typical_setting(tmp_path), ("ys_th22_1",), CASES / "kit_lef")
+
+
+@pytest.mark.parametrize("values", [
+    {(5.0, "a"): 1.0, (5.0, "b"): 3.0, (20.0, "a"): 9.0},
+    {(20.0, "a"): 9.0, (5.0, "b"): 3.0, (5.0, "a"): 1.0},
+])
+def test_worst_at_one_load_in_either_order(values):
+    assert kit.worst_at(values, 5.0, "energy") == 3.0
+    assert kit.worst_at(values, 20.0, "energy") == 9.0
+
+
+def test_worst_at_a_load_with_nothing_fails():
+    with pytest.raises(common.BenchError, match="nothing measured at 20 fF"):
+        kit.worst_at({(5.0, "a"): 1.0}, 20.0, "energy")

@@ -10,6 +10,7 @@ import pytest
 from yardsizer import ngspice
 from yardsizer.bench import kit
 from test_kit_bench import CASES, OURS, VDD, cell_logic, kit_file, typical_setting
+from opinion import disagreement
 
 NAME = "ys_th22_1"
 LOAD = 20.0
@@ -26,16 +27,6 @@ ENERGY_SHARE = 0.05
 RATIO_SHARE = 0.03
 SUPPLY_SHARE = 0.05
 INPUT_SHARE = 0.05
-
-
-def disagreement(bench, second, share):
-    """What is wrong with a bench figure against the deck's, or None where it lies within share of it."""
-    if not (bench > 0 and second > 0):
-        return f"{bench!r} against {second!r}: not two positive figures"
-    off = bench / second - 1
-    if abs(off) > share:
-        return f"{bench:.5g} is {off:+.1%} from the deck's {second:.5g}, beyond {share:.0%}"
-    return None
 
 
 def drive_edges(text):

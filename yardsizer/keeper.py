@@ -807,8 +807,9 @@ def judge(rows, requirements_of, corners):
         marks = mark({row.point.name: (row.failed, row.figures) for row in mine})
         for row in mine:
             row.mark = marks[row.point.name]
-            if row.mark.startswith("failed: no "):
-                row.failures.append(row.mark.removeprefix("failed: "))
+            missing = row.mark.removeprefix("failed: ")
+            if row.mark.startswith("failed: no ") and missing not in row.failures:
+                row.failures.append(missing)
         chosen[gate] = choose(mine, rows_of_gate, corners)
     return chosen
 

@@ -496,6 +496,14 @@ def worst_ratio(ours, kit, what):
     return max(ours[key] / kit[key] for key in ours)
 
 
+def worst_at(values, load, what):
+    """The greatest of {(load, key): value} at one load; none there fails."""
+    found = [value for (at, _), value in values.items() if at == load]
+    if not found:
+        raise common.BenchError(f"{what}: nothing measured at {load:g} fF")
+    return max(found)
+
+
 @dataclass
 class Comparison:
     """What the runs of one cell measured, by side and load."""
@@ -579,9 +587,10 @@ def measured(setting, names=CELLS, lef_folder=LEF_FOLDER, table=None, kin=None, 
         for load in LOADS:
             figures[f"{name}_cycle_ps_{load:g}ff"] = ours[load] * 1e12
             figures[f"{name}_kit_cycle_ps_{load:g}ff"] = kit[load] * 1e12
-            figures[f"{name}_energy_fj_{load:g}ff"] = max(value for (at, _), value in comparison.energies["o"].items()
-                                                           if at == load) * 1e15
-            figures[f"{name}_worst_ps_{load:g}ff"] = max(comparison.sets["o", load] + comparison.resets["o", load]) * 1e12
+            figures[f"{name}_energy_fj_{load:g}ff"] = worst_at(comparison.energies["o"], load, f"{name} energy") * 1e15
+            edges = {(load, number): delay for number, delay in
+                     enumerate(comparison.sets.get(("o", load), []) + comparison.resets.get(("o", load), []))}
+            figures[f"{name}_worst_ps_{load:g}ff"] = worst_at(edges, load, f"{name} edge delay") * 1e12
         found[name] = figures
     return found, plans, comparisons
 

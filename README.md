@@ -134,23 +134,23 @@ In the clean-clone CI run at commit 4937f2a, with the first four cells, the char
 | rise plus fall energy | 1.07: ys_inv_1 at typ_1p20V_25C, 3.408 against 3.661 fJ | 1.35 |
 | leakage | 1.01: ys_th22d_1 with A and B high and Z high, at typ_1p20V_25C, 106.0 against 106.9 pW | 1.35 |
 
-tests/test_second_opinions.py holds each other kind of figure to a hand calculation or a run of its own, at the typical corner, with bounds that a factor of 2 or a swapped edge breaks. Its figures, from `pytest -s` in the clone of that CI run:
+tests/test_second_opinions.py holds each other kind of figure to a hand calculation or a run of its own, at the typical corner, with bounds that a factor of 2 or a swapped edge breaks. Its figures, from `pytest -s` in the clone of that CI run for ys_inv_1, and from a local `pytest -s` at commit 9b27e96 for ys_th22_1 at the keeper loop's sizes:
 
 | figure | Liberty or characteriser | second opinion | bound |
 |---|---|---|---|
 | ys_inv_1, capacitance of A | 3.187 fF | 4.142 fF by hand: each channel's Cox W (L less both overlaps) (1 - Vt/VDD) with Vt = VDD/3, each overlap at full oxide capacitance three times (once at the source, twice at the drain that swings the other way), the extracted wires to the rails once and to Y twice | ratio within 1/1.41 and 1.41; it is 0.77, low because the model depletes the overlaps |
 | ys_inv_1, supply energy as Y rises into 0.3 pF | 436.3 fJ | C V2 of the load, 432.0 fJ | 1.0 to 1.1 of C V2; as Y falls the supply gives -0.07 fJ, under 5 % of C V2 |
-| ys_th22_1, internal power from A at the middle point | rise 24.65 fJ, fall 33.29 fJ | 24.56 and 33.34 fJ from the supply charge of a run of its own (tests/cases/th22_internal_power.sp) | 10 %, and the two edges more than 25 % apart |
-| ys_th22_1, leakage with A high, B low, Z high | 256.2 pW | 256.2 pW at a DC operating point (tests/cases/th22_leakage_op.sp) | 10 % |
+| ys_th22_1, internal power from A at the middle point | rise 17.65 fJ, fall 22.91 fJ | 17.58 and 23.03 fJ from the supply charge of a run of its own (tests/cases/th22_internal_power.sp) | 10 %, and the two edges more than 20 % apart, twice the tolerance |
+| ys_th22_1, leakage with A high, B low, Z high | 214.4 pW | 214.4 pW at a DC operating point (tests/cases/th22_leakage_op.sp) | 10 % |
 
 The Verilog delays, in ns at 0.3294 ns and 0.0648 pF at typ_1p20V_25C, rise then fall of the output:
 
 | cell | arcs |
 |---|---|
 | ys_inv_1 | A to Y 0.332, 0.301 |
-| ys_th22_1 | A to Z 0.434, 0.496; B to Z 0.453, 0.524 |
-| ys_th23w2_1 | A to Z 0.403, 0.496; B to Z 0.442, 0.511; C to Z 0.461, 0.526 |
-| ys_th23_1 | A to Z 0.463, 0.510; B to Z 0.480, 0.540; C to Z 0.492, 0.550 |
+| ys_th22_1 | A to Z 0.350, 0.284; B to Z 0.369, 0.301 |
+| ys_th23w2_1 | A to Z 0.404, 0.387; B to Z 0.425, 0.397; C to Z 0.444, 0.407 |
+| ys_th23_1 | A to Z 0.440, 0.424; B to Z 0.454, 0.447; C to Z 0.464, 0.458 |
 | ys_th33_1 | A to Z 0.495, 0.468; B to Z 0.519, 0.495; C to Z 0.528, 0.503 |
 | ys_thand0_1 | A to Z 0.474, 0.585; B to Z 0.488, 0.602; C to Z 0.494, 0.610; D to Z 0.477, 0.609 |
 | ys_th22d_1 | A to Z 1.368, 0.376; B to Z 1.383, 0.387; Z_N alike (1.371, 0.379 from A); the complements give the same figures, with the sense turned |
@@ -193,13 +193,13 @@ The locked hysteresis rows name the signoff corners alone, while the charge-shar
 
 The contention bench replaces the MOS section, supply and temperature of signoff's header with fs and then sf at 1.08 V and -40 C, where the ratioed fights are hardest (architecture, Contention check). For each path of the set network, which is each product of the gate's set function, an instance starts with every input low, the product's inputs rise together so that the gate sets through that path alone, and they fall together so that it resets through the whole stack. Each edge has a window of 5 ns, five times the locked 1.0 ns bound, so that a late edge is measured and judged by the delay row, and an output that has not crossed half the supply by then counts as one that never switches. contention.NAME_pass is 1 when every edge at both corners switched and settled within 10 %. NAME_worst_ns is the slowest edge at either corner, NAME_fs_worst_ns and NAME_sf_worst_ns the slowest at each, and none of them is printed when an edge did not switch. signoff runs the bench at both of its corners, though no corner bears on it, so the figures are printed twice.
 
-In the CI run at commit 35e8310 every cell switched at both corners, and the slowest edge of every cell is its reset at fs, where the slow PMOS stack fights the fast keeper NMOS (ys_th22d_1: where Z rises through its pair PMOS):
+In the CI run at commit 9b27e96 every cell switched at both corners. The slowest edge of every semi-static cell but ys_th22_1 is its reset at fs, where the slow PMOS stack fights the fast keeper NMOS (ys_th22d_1: where Z rises through its pair PMOS). ys_th22_1, with the keeper loop's 1.90 um stack, is slowest in its set at sf:
 
 | cell | paths | slowest at fs (ns) | slowest at sf (ns) | slowest set (ns) | slowest reset (ns) |
 |---|---|---|---|---|---|
-| ys_th22_1 | AB | 0.498 | 0.284 | 0.214 | 0.498 |
-| ys_th23w2_1 | A, BC | 0.464 | 0.325 | 0.230 | 0.464 |
-| ys_th23_1 | AB, AC, BC | 0.518 | 0.362 | 0.261 | 0.518 |
+| ys_th22_1 | AB | 0.173 | 0.187 | 0.187 | 0.159 |
+| ys_th23w2_1 | A, BC | 0.263 | 0.230 | 0.224 | 0.263 |
+| ys_th23_1 | AB, AC, BC | 0.338 | 0.275 | 0.238 | 0.338 |
 | ys_th33_1 | ABC | 0.428 | 0.358 | 0.358 | 0.428 |
 | ys_thand0_1 | AB, AD, BC | 0.726 | 0.434 | 0.274 | 0.726 |
 | ys_th22d_1 | AB | 0.621 | 0.599 | 0.616 | 0.621 |
@@ -227,20 +227,20 @@ Both sides get the same 20 ps input edges and 5 fF and then 20 fF on each output
 | kit.NAME_supply_energy_ratio | the same from VDD alone, printed beside it and bound by no row |
 | kit.NAME_cycle_ps_5ff and _20ff, kit.NAME_kit_cycle_ps_5ff and _20ff | the cycles behind the delay ratio |
 
-We count the inputs' charge because a driving gate pays for it from its own supply, and our cells' inputs carry less charge than the compositions'. The choice decides two rows, so it is written down in signoff/pending: in the CI run at commit 35e8310, from VDD alone ys_th22_1 comes to 1.10 at typ and ys_th23w2_1 to 1.01, over the 1.0 of the locked rows, which pass as printed.
+We count the inputs' charge because a driving gate pays for it from its own supply, and our cells' inputs carry less charge than the compositions'. The choice decides a row, so it is written down in signoff/pending: in the CI run at commit 9b27e96, from VDD alone ys_th23w2_1 comes to 1.02 at typ, over the 1.0 of the locked row, which passes as printed (0.95). ys_th22_1 comes to 0.99 from VDD alone.
 
-In the CI run at commit 35e8310:
+In the CI run at commit 9b27e96:
 
 | cell | area | delay (typ, slow) | energy (typ, slow) | energy from VDD (typ, slow) | cycle at typ, ours against the kit's, 5 fF and 20 fF (ps) |
 |---|---|---|---|---|---|
-| ys_th22_1 | 0.718 | 1.116, 1.093 | 0.964, 0.944 | 1.104, 1.072 | 267 / 239, 374 / 347 |
-| ys_th23w2_1 | 0.857 | 1.258, 1.258 | 0.920, 0.915 | 1.014, 1.003 | 312 / 248, 424 / 357 |
+| ys_th22_1 | 0.718 | 0.770, 0.774 | 0.901, 0.894 | 0.987, 0.973 | 184 / 239, 248 / 347 |
+| ys_th23w2_1 | 0.857 | 1.018, 1.027 | 0.946, 0.936 | 1.018, 1.003 | 253 / 248, 350 / 357 |
 | ys_th22d_1 | 0.750 | 1.504, 1.541 | 1.099, 1.102 | 1.180, 1.179 | 400 / 361, 933 / 620 |
-| ys_th23_1 | 0.842 | 1.212, 1.233 | 0.821, 0.817 | 0.845, 0.839 | 357 / 294, 476 / 463 |
+| ys_th23_1 | 0.842 | 0.983, 0.999 | 0.797, 0.788 | 0.791, 0.781 | 290 / 294, 395 / 463 |
 | ys_th33_1 | 0.627 | 0.950, 0.957 | 0.819, 0.817 | 0.896, 0.890 | 333 / 350, 451 / 480 |
 | ys_thand0_1 | 0.762 | 1.256, 1.240 | 0.828, 0.823 | 0.978, 0.963 | 415 / 330, 540 / 468 |
 
-Only ys_th33_1 meets every kit row. The five other delay rows and the energy row of ys_th22d_1 fail and stay in signoff/pending with their figures. The bench prints the cycles, not their set and reset sides. In the hysteresis and contention runs the reset, where the PMOS stack fights the keeper NMOS, is the slowest edge of every semi-static cell, and ys_th22d_1's outputs rise through its 0.30 um pair PMOS alone, which at 20 fF takes its cycle to 933 ps against 620 ps at typ. The keeper and stack sweeps and the pair sweep are where this is to be won back.
+ys_th22_1, ys_th23_1 and ys_th33_1 meet every kit row, the first two at the keeper loop's sizes. The delay rows of ys_th23w2_1, ys_thand0_1 and ys_th22d_1 and the energy row of ys_th22d_1 fail and stay in signoff/pending with their figures. The bench prints the cycles, not their set and reset sides. ys_th23w2_1's 5 fF cycle is 2 % over the kit's, the closest that the keeper loop found. ys_thand0_1 was not in the loop, and its reset through four PMOS is still the slowest edge. ys_th22d_1's outputs rise through its 0.30 um pair PMOS alone, which at 20 fF takes its cycle to 933 ps against 620 ps at typ, and the pair sweep is where this is to be won back.
 
 tests/test_kit_bench.py runs the bench on ys_th22_1 at tt with the kit's schematic netlist (not an extraction) and divides the printed cycle times by hand: the ratio must equal the printed one, and each cycle must lie where twice a set or twice a reset delay can't. The same file refuses a composition whose feedback comes from a constant in a real hazard run.
 
@@ -248,33 +248,33 @@ tests/test_kit_bench.py runs the bench on ys_th22_1 at tt with the kit's schemat
 
 Each fault is a patch in tests/faults that signoff plants in a copy, which it then builds and extracts again. All three come from a random draw of single-device width faults in the extracted cells that no check of the project caught before these benches.
 
-| fault | patch | must fail | caught in the CI run at commit 35e8310 |
+| fault | patch | must fail | what the benches saw |
 |---|---|---|---|
-| the reset PMOS of ys_th23w2_1 at a third of their width (1.12 to 0.375 um, all three, because the cell table sizes the stack together) | th23w2_reset_narrow.patch | spec:contention_th23w2_1 | contention.ys_th23w2_1_pass = 0 |
-| the lower set NMOS of the B-C branch of ys_th23w2_1 (XNS3) at a third (0.245 um) | th23w2_set_branch_narrow.patch | spec:contention_th23w2_1 | contention.ys_th23w2_1_pass = 0 |
-| the pair PMOS that pulls Z up in ys_th22d_1 (XPZ) at about a third of its drive, drawn 0.15/0.20 um because 0.10 um is under the kit's least width | th22d_pair_pmos_weak.patch | spec:contention_delay_th22d_1 | contention.ys_th22d_1_worst_ns = 1.030, against 0.621 without the fault |
+| the reset PMOS of ys_th23w2_1 at a third of their width (1.90 to 0.635 um since the keeper loop, all three, because the cell table sizes the stack together) | th23w2_reset_narrow.patch | spec:contention_th23w2_1 | contention.ys_th23w2_1_pass = 0 (local signoff run at 187bea3: both resets at fs unfinished after 5 ns) |
+| the lower set NMOS of the B-C branch of ys_th23w2_1 (XNS3) at a third (0.245 um) | th23w2_set_branch_narrow.patch | spec:contention_th23w2_1 | not caught since the keeper loop's sizes: the set through B and C takes 0.621 ns at sf against 0.230 ns without the fault (local signoff run at 187bea3), within the 1.0 ns row; listed in signoff/pending |
+| the pair PMOS that pulls Z up in ys_th22d_1 (XPZ) at about a third of its drive, drawn 0.15/0.20 um because 0.10 um is under the kit's least width | th22d_pair_pmos_weak.patch | spec:contention_delay_th22d_1 | contention.ys_th22d_1_worst_ns = 1.030, against 0.621 without the fault (CI run at 35e8310) |
 
-In local runs of the benches on copies of the working tree before commit 7d31055 (its hysteresis bench then took 5 ps steps), each with a patch and built and extracted the same way, the first fault left both resets at fs unfinished after 5 ns, and the second left the set through B and C at sf at 16 mV on Z after 5 ns. The second fault therefore fails the pass row before the delay row, where the random draw, whose width was set in the extracted netlist, saw a set of 1098 ps. The third is caught by 30 ps. Drawn at 0.15/0.20 um the device is weaker than the 0.30 um one by its W/L, but not as weak as the 0.10 um device of the draw, which took 3.94 ns at ss, 1.08 V, -40 C. The hysteresis bench does not catch it: in the local run its slowest set at slow_1p08V_125C was 1.21 ns (-40 C) and 1.52 ns (125 C), inside the 3 ns window.
+In local runs of the benches on copies of the working tree before commit 7d31055 (its hysteresis bench then took 5 ps steps), at the sizes that ys_th23w2_1 had before the keeper loop, each with a patch and built and extracted the same way, the first fault left both resets at fs unfinished after 5 ns, and the second left the set through B and C at sf at 16 mV on Z after 5 ns. The second fault therefore fails the pass row before the delay row, where the random draw, whose width was set in the extracted netlist, saw a set of 1098 ps. The third is caught by 30 ps. Drawn at 0.15/0.20 um the device is weaker than the 0.30 um one by its W/L, but not as weak as the 0.10 um device of the draw, which took 3.94 ns at ss, 1.08 V, -40 C. The hysteresis bench does not catch it: in the local run its slowest set at slow_1p08V_125C was 1.21 ns (-40 C) and 1.52 ns (125 C), inside the 3 ns window.
 
 ### Second opinions
 
-tests/test_bench_second_opinions.py runs the decks of one cell of each bench a second time with a 1 ps step and wrdata, and our own crossing search on the written waveforms finds each switching edge's latest input crossing and later output crossing. Every delay must agree within 3 ps or 3 %, which a factor of 2 or a set taken for a reset breaks (the sets and resets differ by a factor of about 2). From `pytest -s` in the clone of the CI run at commit 35e8310:
+tests/test_bench_second_opinions.py runs the decks of one cell of each bench a second time with a 1 ps step and wrdata, and our own crossing search on the written waveforms finds each switching edge's latest input crossing and later output crossing. Every delay must agree within 3 ps or 3 %, which a factor of 2 breaks, and so does a set taken for a reset wherever the two differ by more than that (at least 15 % in the contention run below). From a local `pytest -s` at commit 9b27e96:
 
 | bench | cell and corner | bench delays (ns) | waveform delays (ns) |
 |---|---|---|---|
-| contention | ys_th23w2_1 at fs, 1.08 V, -40 C, set and reset through A, then through B and C | 0.1554, 0.4585, 0.2103, 0.4638 | 0.1561, 0.4593, 0.2110, 0.4645 |
-| hysteresis | ys_th22_1 at ss, 1.08 V, -40 C, the ten switching edges of its four cases | 0.2405 to 0.4684 | 0.2428 to 0.4753 |
+| contention | ys_th23w2_1 at fs, 1.08 V, -40 C, set and reset through A, then through B and C | 0.1622, 0.2615, 0.2134, 0.2635 | 0.1629, 0.2622, 0.2140, 0.2641 |
+| hysteresis | ys_th22_1 at ss, 1.08 V, -40 C, the ten switching edges of its four cases | 0.1805 to 0.2186 | 0.1822 to 0.2200 |
 
-The hysteresis bench's 20 ps step puts its delays at most 7 ps (1.5 %) under those of the 1 ps run. tests/test_kit_energy_opinion.py holds the kit bench's energy to a deck of its own (tests/cases/th22_kit_energy.sp), which meters each source through a 0 V source and integrates its power in .control at a 1 ps step, for ys_th22_1 and its composition at tt and 20 fF with A, then B rising and falling:
+The hysteresis bench's 20 ps step puts its delays at most 2.5 ps (1.3 %) under those of the 1 ps run. tests/test_kit_energy_opinion.py holds the kit bench's energy to a deck of its own (tests/cases/th22_kit_energy.sp), which meters each source through a 0 V source and integrates its power in .control at a 1 ps step, for ys_th22_1 and its composition at tt and 20 fF with A, then B rising and falling:
 
 | figure | kit bench | deck | bound |
 |---|---|---|---|
-| cycle energy, ours | 73.89 fJ | 73.95 fJ | 5 % |
+| cycle energy, ours | 69.05 fJ | 69.12 fJ | 5 % |
 | cycle energy, the kit's | 82.80 fJ | 82.88 fJ | 5 % |
-| energy ratio | 0.8923 | 0.8924 | 3 % |
-| VDD alone, ours and the kit's | 65.99 and 63.21 fJ | 66.01 and 63.18 fJ | 5 % |
+| energy ratio | 0.8339 | 0.8341 | 3 % |
+| VDD alone, ours and the kit's | 59.00 and 63.21 fJ | 59.01 and 63.18 fJ | 5 % |
 
-A doubled or halved figure fails these bounds, and so does the energy with each input's falling charge credited back (the plain integral of every source's power: 67.82 fJ ours, 67.49 fJ the kit's, a ratio of 1.0049).
+A doubled or halved figure fails these bounds, and so does the energy with each input's falling charge credited back (the plain integral of every source's power: 61.49 fJ ours, 67.49 fJ the kit's, a ratio of 0.9111). The figures of this table are from the same local `pytest -s`.
 
 ## Keeper sizing loop
 
