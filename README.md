@@ -293,7 +293,7 @@ Every row carries the sha256 digest and the summed capacitance of the netlist th
 
 The loop marks the non-dominated points over the kit delay and energy ratios at typ_1p20V_25C, the area and Y's least critical charge. A failed point keeps its row and dominates nothing, and a point that lacks one of those figures fails. The choice is made over both axes together, among the points that meet every locked row that the loop judges at both corners, by the least kit delay ratio (the worse corner's), then energy, then area. Where none does, the point with the least excess over any row is chosen and its misses are listed. The agreement of two bisections (upset_agree) is not judged by the loop, which takes one bisection a point. With `--choose` (as `make keeper` runs it) the chosen sizes and the reason go into tech/cells.toml. The library cells are then placed again with `make place` and built as before.
 
-`make keeper` on main at 180d094 with KEEPER_WORKERS=6 ran 104 points in 15.7 min (88 min of point time, 24 to 111 s for a point that draws) and wrote doc/keeper_pareto.md, doc/keeper_pareto.png and build/keeper/pareto.csv. An earlier run on main at e774792 gave the same figures in every column. lclayout failed its own LVS on every point with a keeper of 0.73 um or longer, and draw.py placed those by its Euler order. draw.py found no routing for TH23 with its stack at 1.70 or 1.90 um, nor for TH22 with a 1.48/2.24 um inverter, and those points are listed as failed.
+`make keeper` on main at 180d094 with KEEPER_WORKERS=6 ran 104 points in 15.7 min (88 min of point time, 24 to 111 s for a point that draws) and wrote doc/keeper_pareto.md, doc/keeper_pareto.png and build/keeper/pareto.csv. An earlier run on main at e774792, whose code measured the same figures in another order, gave the same value in every figure column. lclayout failed its own LVS on every point with a keeper of 0.73 um or longer, and draw.py placed those by its Euler order. draw.py found no routing for TH23 with its stack at 1.70 or 1.90 um, nor for TH22 with a 1.48/2.24 um inverter, and those points are listed as failed.
 
 | gate | chosen point | keeper NMOS, PMOS | reset PMOS | output N/P | delay ratio tt, ss | energy ratio tt, ss | Qc of Y at 0, at 1 (fC) | slowest cold edge (ns) |
 |---|---|---|---|---|---|---|---|---|
