@@ -623,7 +623,7 @@ def size_text(entry, key):
     return f"{entry[key]['w']:g}/{entry[key]['l']:g}"
 
 
-def csv_rows(rows, corners):
+def csv_rows(rows):
     keys = sorted({key for row in rows for key in row.figures})
     header_row = ["gate", "point", "axis", "base", *SIZE_KEYS, "placement", "mark", "failed", "misses", *keys,
                   "netlist_sha256", "wiring_ff", "decks", "seconds"]
@@ -639,10 +639,10 @@ def csv_rows(rows, corners):
     return found
 
 
-def write_csv(path, rows, corners):
+def write_csv(path, rows):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        csv.writer(handle).writerows(csv_rows(rows, corners))
+        csv.writer(handle).writerows(csv_rows(rows))
 
 
 def figure_text(row, key, digits=3):
@@ -883,7 +883,7 @@ def loop(gates=GATES, out=OUT, stored=False, only=None, workers=WORKERS, second=
 
     chosen = judge(rows, requirements_of, corners)
     seconds = time.monotonic() - start
-    write_csv(out / "pareto.csv", rows, corners)
+    write_csv(out / "pareto.csv", rows)
     say(f"wrote {shown(out / 'pareto.csv')}", flush=True)
     if docs:
         TABLE.write_text(markdown(rows, corners, chosen, run, seconds))
