@@ -10,7 +10,7 @@ PACKAGES = $$($(PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproje
 # sources, so a copy of the tree (a fault's copy, say) runs its own.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv build views place placements generality characterise block block-picture keeper keeper-check signoff \
+.PHONY: all venv build views place placements generality characterise block block-picture keeper keeper-check upset signoff \
 	test clean
 
 all: build characterise block signoff
@@ -81,6 +81,14 @@ keeper: build $(STUDY_STAMP)
 # two points of ys_th22_1 from stored placements, as the keeper_reads_prelayout fault runs them
 keeper-check: build
 	$(YARDSIZER) keeper ys_th22_1 --points ys_th22_k21,ys_th22_k24 --stored --out build/keeper_check
+
+# the upset study, outside CI (signoff runs the same searches as its upset bench): both bisections of every
+# storage node at each corner on the netlists that signoff extract writes, and the node spacing from the GDS;
+# it writes build/upset/upset.csv and doc/upset.md
+UPSET_WORKERS ?= 2
+upset: build
+	signoff extract signoff/yardsizer.toml
+	$(YARDSIZER) upset --workers $(UPSET_WORKERS) --docs
 
 signoff:
 	signoff run signoff/yardsizer.toml

@@ -189,6 +189,11 @@ def figures(before, after, delivered_fc):
     (1, figures(1.19, 0.02, 5.1), True),
     (0, figures(0.01, 0.03, 4.9), False),
     (0, figures(0.01, 1.15, 5.0), True),
+    # read at half the supply, just either side of it
+    (1, figures(1.19, 0.601, 5.0), False),
+    (1, figures(1.19, 0.599, 5.0), True),
+    (0, figures(0.01, 0.599, 5.0), False),
+    (0, figures(0.01, 0.601, 5.0), True),
 ])
 def test_verdicts(state, found, upset_seen):
     hold = upset.Hold({"A": 1, "B": 0}, state, "Y")
@@ -196,8 +201,9 @@ def test_verdicts(state, found, upset_seen):
 
 
 @pytest.mark.parametrize("found, problem", [
-    (figures(1.19, 0.6, 5.0), "neither rail"),
     (figures(0.3, 1.19, 5.0), "before the pulse"),
+    # 2 % of 1.2 V is 24 mV
+    (figures(1.175, 1.19, 5.0), "before the pulse"),
     (figures(1.19, 1.19, 10.0), "sense source"),
     (figures(1.19, 1.19, 2.5), "sense source"),
 ])
@@ -205,3 +211,143 @@ def test_verdicts_refused(found, problem):
     hold = upset.Hold({"A": 1, "B": 0}, 1, "Y")
     with pytest.raises(upset.UpsetError, match=problem):
         upset.verdicts(found, LOGIC, [hold], [5.0], VDD)
+
+
+# THE WAY INTO EACH HOLD
+DIFFERENTIAL = cell_logic.of_cell("ys_th22d_1", cells.cell("ys_th22d_1"))
+THAND0 = cell_logic.of_cell("ys_thand0_1", cells.cell("ys_thand0_1"))
+
+
+@pytest.mark.parametrize("logic", [LOGIC, DIFFERENTIAL, THAND0])
+def test_approach(logic):
+    for vector, state in upset.hold_states(logic):
+        path = upset.approach(logic, upset.Hold(vector, state, "Z"))
+        if state == 0:
+            assert path == [vector]
+        else:
+            assert path == [{pin: 1 for pin in logic.inputs}, vector]
+
+
+@pytest.mark.parametrize("logic", [LOGIC, DIFFERENTIAL, THAND0])
+def test_every_pulse_at_one_time(logic):
+    pulses = set()
+    for vector, state in upset.hold_states(logic):
+        times, pulse = upset.timeline(logic, upset.Hold(vector, state, "Y"))
+        assert times[-1][1] == vector
+        assert pulse == pytest.approx(times[-1][0] + upset.SETTLE)
+        assert times[0][0] >= upset.LEAD
+        pulses.add(round(pulse, 9))
+    assert pulses == {round(upset.LEAD + upset.EDGES * upset.SETTLE, 9)}
+
+
+def test_approach_refuses_a_state_that_is_not_held():
+    # A and B high set the cell, so state 0 can't be held there
+    with pytest.raises(upset.UpsetError, match="not reached"):
+        upset.approach(LOGIC, upset.Hold({"A": 1, "B": 1}, 0, "Y"))
+
+
+def test_deck_reaches_a_port_by_its_net():
+    hold = upset.Hold({"A": 1, "B": 0}, 1, "Z")
+    text, _ = upset.deck("th22", "* models", NETLIST, "ys_th22_1", LOGIC, [hold], [20.0], VDD)
+    # Z at 1: drawn out of the instance's own output net
+    assert source_lines(text, 0) == [f"iq0 s0 0 exp(0 {upset.peak_current(20.0):.9g} 1.2n 0.005n 1.2n 0.05n)",
+                                     "vq0 u0_z s0 0"]
+
+
+# STORAGE NODES
+def test_storage_nodes():
+    assert upset.storage_nodes("ys_th22_1") == ("Y", "Z")
+    assert upset.storage_nodes("ys_th22d_1") == ("Z", "Z_N")
+    with pytest.raises(upset.UpsetError, match="stores nothing"):
+        upset.storage_nodes("ys_inv_1")
+
+
+# BOTH BISECTIONS
+@pytest.mark.parametrize("first, second", [(10.0, 10.5), (10.5, 10.0)])
+def test_disagreement(first, second):
+    assert upset.disagreement(first, second) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("first, second", [(None, 10.0), (10.0, 0.0), (-1.0, 10.0), (float("nan"), 10.0),
+                                           (float("inf"), 10.0)])
+def test_disagreement_refused(first, second):
+    with pytest.raises(upset.UpsetError):
+        upset.disagreement(first, second)
+
+
+def node(first, second, title=("Y", {"A": 1, "B": 0}, 0), miss=None):
+    name, vector, state = title
+    one = upset.Search(1.0, 1000.0, charge=first, miss=None if first else miss or "no upset at the top")
+    other = upset.Search(0.5, 300.0, charge=second, miss=None if second else miss or "no upset at the top")
+    return upset.Node(upset.Hold(vector, state, name), one, other)
+
+
+def test_node_takes_the_lesser_charge():
+    assert node(10.0, 9.5).charge == 9.5
+    assert node(9.5, 10.0).charge == 9.5
+    assert node(10.0, None).charge is None and node(10.0, None).disagreement is None
+
+
+def test_cell_figures_worst_and_least():
+    low = node(9.0, 9.1, ("Y", {"A": 1, "B": 0}, 1))
+    apart = node(20.0, 21.0, ("Z", {"A": 0, "B": 1}, 0))
+    close = node(30.0, 30.1, ("Z", {"A": 1, "B": 0}, 0))
+    for order in ([low, apart, close], [close, apart, low]):
+        worst, least_charge, missed = upset.cell_figures(order)
+        assert worst == pytest.approx(5.0)
+        assert least_charge == 9.0
+        assert missed == []
+
+
+@pytest.mark.parametrize("which", ["first", "second"])
+def test_cell_figures_miss(which):
+    good = node(9.0, 9.1)
+    missing = node(None, 20.0) if which == "first" else node(20.0, None)
+    missing.hold = upset.Hold({"A": 0, "B": 1}, 1, "Z")
+    worst, least_charge, missed = upset.cell_figures([good, missing])
+    assert worst is None and least_charge is None
+    assert missed == [f"Z in state 1 with A B at 0 1: no upset at the top ({which} bracket)"]
+
+
+def test_cell_figures_nothing_searched():
+    with pytest.raises(upset.UpsetError):
+        upset.cell_figures([])
+
+
+# THE BENCH'S LINES
+def fake_setting(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ys_th22_1 A B Z VDD VSS\n.ends\n.subckt ys_inv_1 A Y VDD VSS\n.ends\n")
+    header = ("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd=1.2\n")
+    return common.Setting("typ_1p20V_25C", "tt", 1.2, 25.0, header, netlist, tmp_path)
+
+
+def test_bench_prints_both_figures(tmp_path, monkeypatch):
+    found = [node(10.0, 10.3), node(9.5, 9.6, ("Y", {"A": 1, "B": 0}, 1)), node(40.0, 39.0, ("Z", {"A": 0, "B": 1}, 0))]
+    monkeypatch.setattr(upset, "survey", lambda header, netlists, vdd, folder: {"ys_th22_1": found})
+    lines = upset.bench(fake_setting(tmp_path))
+    figures = [line for line in lines if " = " in line]
+    assert figures == ["ys_th22_1_agree_pct = 3", "ys_th22_1_qcrit_fc = 9.5"]
+    assert all("=" not in line for line in lines if line not in figures)
+
+
+def test_bench_prints_no_figure_after_a_miss(tmp_path, monkeypatch):
+    found = [node(10.0, 10.3), node(None, 9.6, miss="an upset already at the bottom of the bracket, 1 fC")]
+    monkeypatch.setattr(upset, "survey", lambda header, netlists, vdd, folder: {"ys_th22_1": found})
+    lines = upset.bench(fake_setting(tmp_path))
+    assert not [line for line in lines if " = " in line]
+    assert "ys_th22_1: Y in state 0 with A B at 1 0: an upset already at the bottom of the bracket, 1 fC " \
+           "(first bracket)" in lines
+
+
+def test_an_ngspice_error_stops_the_search(tmp_path):
+    # the header names a model file that does not exist, so ngspice stops at its first run
+    header = f"* tt\n.lib {tmp_path / 'nokit' / 'cornerMOSlv.lib'} mos_tt\n.temp 25\n.param vdd=1.2\n"
+    with pytest.raises(common.BenchError):
+        upset.critical_charges(header, NETLIST, "ys_th22_1", LOGIC, VDD, tmp_path / "runs", ("Y",))
+    assert sorted(path.name for path in (tmp_path / "runs").iterdir()) == ["step_00"]
+
+
+def test_verdicts_settled_just_inside():
+    hold = upset.Hold({"A": 1, "B": 0}, 1, "Y")
+    assert upset.verdicts(figures(1.177, 1.19, 5.0), LOGIC, [hold], [5.0], VDD) == [False]

@@ -387,7 +387,7 @@ def report_block(out, table_path):
 
 
 # COMMAND BENCHES THAT SIGNOFF RUNS
-BENCHES = ("hysteresis", "contention", "sharing", "kit")
+BENCHES = ("hysteresis", "contention", "sharing", "kit", "upset")
 
 
 def run_bench(name):
@@ -414,6 +414,19 @@ def run_keeper(args):
                 raise BuildError(f"{gate}: no point to choose")
             keeper.write_choice(gate, row, missed)
             print(f"{gate}: {row.point.name}'s sizes written into {shown(cells.CELLS_FILE)}")
+
+
+def run_upset(args):
+    from yardsizer import upset
+
+    names = args.cells or upset.state_holding()
+    result = upset.study(names, characterisation.corners(), ROOT / args.out, args.workers)
+    upset.write_csv(ROOT / args.out / "upset.csv", result)
+    text = upset.markdown(result)
+    write(ROOT / args.out / "upset.md", text)
+    if args.docs:
+        write(upset.DOC, text)
+    print(f"{shown(ROOT / args.out / 'upset.md')}{' and ' + shown(upset.DOC) if args.docs else ''} written")
 
 
 def main(argv=None):
@@ -451,6 +464,12 @@ def main(argv=None):
     keeper_parser.add_argument("--docs", action="store_true", help="write doc/keeper_pareto.md and its plot")
     keeper_parser.add_argument("--choose", action="store_true",
                                help="write each gate's chosen point into tech/cells.toml")
+    upset_parser = commands.add_parser("upset", help="critical charge of every storage node by two bisections at "
+                                       "each corner, and node spacing from the GDS")
+    upset_parser.add_argument("cells", nargs="*", help="state-holding cells (default every one of the cell table)")
+    upset_parser.add_argument("--out", default="build/upset")
+    upset_parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once, one thread each")
+    upset_parser.add_argument("--docs", action="store_true", help="write doc/upset.md")
     bench_parser = commands.add_parser("bench", help="a bench that signoff runs as a command, at the corner that it sets")
     bench_parser.add_argument("name", choices=BENCHES)
     args = parser.parse_args(argv)
@@ -474,6 +493,8 @@ def main(argv=None):
             run_bench(args.name)
         elif args.command == "keeper":
             run_keeper(args)
+        elif args.command == "upset":
+            run_upset(args)
         elif args.command == "block" and args.report:
             report_block(Path(args.out), args.table)
         elif args.command == "block":

@@ -1,23 +1,25 @@
-"""Critical charge of a storage node by bisection (architecture, Upset tolerance).
+"""Critical charge of each storage node by two bisections (architecture, Upset tolerance).
 
 A double-exponential current, 5 ps rise and 50 ps fall, goes into the node in each hold state of the cell:
 drawn out of a node at 1, pushed into a node at 0. An upset is a stored value still wrong AFTER ns past the
 pulse. Both ends of a bracket run first; the top must upset and the bottom must not, else the node is a miss
 and has no figure. The search halves the bracket on a log scale until its ends are within STOP of each other
-and gives their geometric mean. Every hold state of the node runs in one deck, an instance each, so that one
-bisection step is one ngspice run.
+and gives their geometric mean. Every node and hold state of a cell runs in one deck, an instance each, so that
+one bisection step is one ngspice run; the second bisection, from its own bracket, runs in decks of its own.
 """
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from yardsizer.bench import common
+from yardsizer.bench import common, stimulus
 from yardsizer.characterise import deck as characterise_deck
 
 RISE = 0.005                # ns, time constant of the pulse's rise
 FALL = 0.050                # ns, and of its fall
-SETTLE = 1.0                # ns after each input edge before the next, and before the pulse
+LEAD = 0.2                  # ns from the operating point, every input low, to the first edge
+SETTLE = 0.5                # ns after each input edge before the next, and before the pulse
+EDGES = 2                   # input edges before every pulse
 AFTER = 2.0                 # ns from the pulse to the judgement
 MAX_STEP = 0.005            # ns
 STOP = 1.005                # the search ends when the bracket's ends are this close
@@ -25,8 +27,13 @@ FIRST = (1.0, 1000.0)       # fC, the bracket of the first bisection
 SECOND = (0.5, 300.0)       # fC, a different bracket for the second opinion
 CHARGE_TOLERANCE = 0.05     # the charge that the sense source sees, against the nominal one
 LOAD = 5.0                  # fF on each output
+BRACKETS = (("first", FIRST), ("second", SECOND))
+# The storage nodes of each style; the first output is the stored value that is judged.
+STORAGE = {"semi-static": ("Y", "Z"), "differential": ("Z", "Z_N")}
 EDGE = common.EDGE
-BAND = common.BAND
+# The stored value must be this close to its rail, as a share of the supply, before the pulse. At ss, 1.08 V,
+# 125 C every hold of the library sits within 2 mV of it after SETTLE.
+SETTLED = 0.02
 
 
 class UpsetError(common.BenchError):
@@ -165,21 +172,39 @@ class Hold:
     node: str
 
     def title(self):
-        levels = " ".join(f"{pin}={level}" for pin, level in self.vector.items())
-        return f"{self.node} in state {self.state} ({levels})"
+        pins = " ".join(self.vector)
+        levels = " ".join(str(level) for level in self.vector.values())
+        return f"{self.node} in state {self.state} with {pins} at {levels}"
 
 
 def instance_node(index, pin):
     return f"u{index}_{pin.lower()}"
 
 
-def timeline(logic, hold):
-    """Input edges (ns, vector) that take the cell from every input low to the hold state, and the pulse time."""
+def approach(logic, hold):
+    """Input vectors that take the cell from every input low to the hold, several inputs an edge: the hold's
+    inputs into state 0, or every input high (a set) and then the hold's inputs into state 1."""
     vector, state = logic.start()
-    steps = logic.goto(vector, state, hold.vector, hold.state)
-    times, time = [], common.EDGE + SETTLE
-    for step in steps:
-        times.append((time, step.vector))
+    if state != 0:
+        raise UpsetError(f"{logic.name}: every input low leaves it in state {state}, not 0")
+    path = [hold.vector] if hold.state == 0 else [{pin: 1 for pin in logic.inputs}, hold.vector]
+    for vector in path:
+        state = logic.next_state(vector, state)
+    if state != hold.state:
+        raise UpsetError(f"{logic.name}: {hold.title()} is not reached by way of every input high")
+    return path
+
+
+def timeline(logic, hold):
+    """Input edges (ns, vector) into the hold state and the pulse time, which is the same for every hold: a hold
+    reached in one edge waits one SETTLE longer."""
+    path = approach(logic, hold)
+    if len(path) > EDGES:
+        raise UpsetError(f"{logic.name}: {hold.title()} takes {len(path)} edges, more than {EDGES}")
+    time = LEAD + SETTLE * (EDGES - len(path))
+    times = []
+    for vector in path:
+        times.append((time, vector))
         time += SETTLE
     return times, time
 
@@ -214,7 +239,9 @@ def deck(title, header, netlist, name, logic, holds, charges, vdd):
         for pin in outputs:
             lines.append(f"c{instance_node(index, pin)} {instance_node(index, pin)} 0 {LOAD:g}f")
         # The source pushes charge into a node at 0 and draws it out of a node at 1, through a sense source.
-        target = f"x{index}.{hold.node.lower()}"
+        # A port is reached by the instance's own net, an inner node by its path.
+        port = next((found for found in ports if found.lower() == hold.node.lower()), None)
+        target = instance_node(index, port) if port else f"x{index}.{hold.node.lower()}"
         sense = f"s{index}"
         pulse_text = f"exp(0 {peak_current(charge):.9g} {pulse:.9g}n {RISE:g}n {pulse:.9g}n {FALL:g}n)"
         if node_level(hold.node, hold.state, logic):
@@ -233,27 +260,21 @@ def deck(title, header, netlist, name, logic, holds, charges, vdd):
 
 
 def verdicts(figures, logic, holds, charges, vdd):
-    """True for each instance that upset. Its output must hold its state before the pulse, end within BAND of a
-    rail, and the sense source must see the nominal charge."""
+    """True for each instance that upset: its output read at half the supply AFTER ns past the pulse. The output
+    must sit within SETTLED of its rail before the pulse, and the sense source must see the nominal charge."""
     watched, sense = logic.outputs[0]
     found = []
     for index, (hold, charge) in enumerate(zip(holds, charges)):
         stored = hold.state if sense > 0 else 1 - hold.state
         before, after = figures[f"b{index}"], figures[f"a{index}"]
-        if abs(before - stored * vdd) > BAND * vdd:
+        if abs(before - stored * vdd) > SETTLED * vdd:
             raise UpsetError(f"{logic.name}, {hold.title()}: {watched} is at {before:.4g} V before the pulse, "
                              f"not at {stored * vdd:g} V")
         delivered = abs(figures[f"q{index}"]) * 1e15
         if abs(delivered / charge - 1) > CHARGE_TOLERANCE:
             raise UpsetError(f"{logic.name}, {hold.title()}: the sense source saw {delivered:.4g} fC of a "
                              f"{charge:.4g} fC pulse")
-        if abs(after - stored * vdd) <= BAND * vdd:
-            found.append(False)
-        elif abs(after - (1 - stored) * vdd) <= BAND * vdd:
-            found.append(True)
-        else:
-            raise UpsetError(f"{logic.name}, {hold.title()}, {charge:.4g} fC: {watched} is at {after:.4g} V "
-                             f"{AFTER:g} ns after the pulse, on neither rail")
+        found.append(abs(after - stored * vdd) > vdd / 2)
     return found
 
 
@@ -284,11 +305,109 @@ class Probe:
 NODE_LINE = re.compile(r"^[A-Za-z]\w*$")
 
 
-def critical_charges(header, netlist, name, logic, vdd, folder, node="Y", bracket=FIRST, stop=STOP):
-    """[(Hold, Search)] of the node in every hold state."""
-    if not NODE_LINE.match(node):
-        raise UpsetError(f"{node!r} is not a net name")
-    holds = [Hold(vector, state, node) for vector, state in hold_states(logic)]
-    probe = Probe(f"{name}: critical charge of {node}", header, Path(netlist), name, logic, holds, vdd, Path(folder))
+def critical_charges(header, netlist, name, logic, vdd, folder, nodes=("Y",), bracket=FIRST, stop=STOP):
+    """[(Hold, Search)] of each node in every hold state."""
+    if not nodes:
+        raise UpsetError(f"{name}: no storage node to search")
+    for node in nodes:
+        if not NODE_LINE.match(node):
+            raise UpsetError(f"{node!r} is not a net name")
+    holds = [Hold(vector, state, node) for node in nodes for vector, state in hold_states(logic)]
+    probe = Probe(f"{name}: critical charge of {' and '.join(nodes)}", header, Path(netlist), name, logic, holds, vdd,
+                  Path(folder))
     searches = bisect(probe, {index: bracket for index in range(len(holds))}, stop)
     return [(holds[index], searches[index]) for index in range(len(holds))]
+
+
+# BOTH BISECTIONS OF EVERY CELL
+def storage_nodes(name):
+    from yardsizer import cells
+
+    style = cells.cell(name).get("style")
+    if style not in STORAGE:
+        raise UpsetError(f"{name} is {style or 'of no style'}, which stores nothing")
+    return STORAGE[style]
+
+
+def disagreement(first, second):
+    """How far apart two critical charges are, in % of the smaller."""
+    for value in (first, second):
+        if value is None or not value > 0 or not math.isfinite(value):
+            raise UpsetError(f"a critical charge of {value!r} fC can't be compared")
+    return 100.0 * (max(first, second) / min(first, second) - 1)
+
+
+@dataclass
+class Node:
+    """A storage node in one hold state, with both bisections."""
+    hold: Hold
+    first: Search
+    second: Search
+
+    def misses(self):
+        return [f"{self.hold.title()}: {search.miss} ({label} bracket)"
+                for label, search in (("first", self.first), ("second", self.second)) if search.miss]
+
+    @property
+    def charge(self):
+        """The lesser of the two bisections' charges, or None where either missed."""
+        if self.misses() or self.first.charge is None or self.second.charge is None:
+            return None
+        return min(self.first.charge, self.second.charge)
+
+    @property
+    def disagreement(self):
+        return None if self.charge is None else disagreement(self.first.charge, self.second.charge)
+
+
+def survey(header, netlists, vdd, folder, workers=common.WORKERS):
+    """{name: [Node]} of every storage node and hold state of each cell of {name: netlist}, both bisections."""
+    names = list(netlists)
+    jobs = []
+    for name in names:
+        logic = stimulus.cell_logic(name)
+        nodes = storage_nodes(name)
+        for label, bracket in BRACKETS:
+            jobs.append((critical_charges, (header, netlists[name], name, logic, vdd, Path(folder) / f"{name}_{label}",
+                                            nodes, bracket)))
+    sizes = [len(storage_nodes(arguments[2])) * len(hold_states(arguments[3])) for _, arguments in jobs]
+    found = common.run_all(jobs, workers, sizes)
+    survey = {}
+    for index, name in enumerate(names):
+        first, second = found[2 * index], found[2 * index + 1]
+        if [hold for hold, _ in first] != [hold for hold, _ in second]:
+            raise UpsetError(f"{name}: the two bisections searched different holds")
+        survey[name] = [Node(hold, one, other) for (hold, one), (_, other) in zip(first, second)]
+    return survey
+
+
+def cell_figures(nodes):
+    """(worst disagreement %, least critical charge fC, misses) over a cell's nodes; no figures where any missed."""
+    if not nodes:
+        raise UpsetError("no storage node was searched")
+    missed = [text for node in nodes for text in node.misses()]
+    if missed:
+        return None, None, missed
+    worst = max(node.disagreement for node in nodes)
+    _, charge = least({node.hold.title(): node.charge for node in nodes})
+    return worst, charge, []
+
+
+def bench(setting):
+    names = stimulus.state_holding(setting.netlist)
+    found = survey(common.header(setting.header), {name: setting.netlist for name in names}, setting.vdd,
+                   setting.folder)
+    lines = []
+    for name in names:
+        for node in found[name]:
+            charges = " and ".join("no charge" if search.charge is None else f"{search.charge:.4g} fC"
+                                   for search in (node.first, node.second))
+            lines.append(f"{name}: {node.hold.title()}: {charges}")
+        worst, charge, missed = cell_figures(found[name])
+        lines += [f"{name}: {text}" for text in missed]
+        if missed:
+            lines.append(f"{name}: no figures, because {len(missed)} searches missed")
+            continue
+        lines.append(common.figure_line("upset", f"{name}_agree_pct", worst))
+        lines.append(common.figure_line("upset", f"{name}_qcrit_fc", charge))
+    return lines
