@@ -149,9 +149,10 @@ Cells, flow and studies
        hi/lo <= 1.005 and reports the geometric midpoint. An ngspice error is
        an error.
      - Unit test on a synthetic threshold, with bracket and error cases.
-     - the bisection is built, with those tests (tests/test_upset.py), and
-       the keeper loop takes it on Y; the upset study (Z, the second
-       bisection of every node, node spacing) waits
+     - covered: the upset bench runs both bisections on every storage node
+       in every hold state and prints no figure for a cell where a search
+       missed; with `yardsizer upset` on the library every search found its
+       charge and the two agree within 0.30 % (README, Upset study)
    * - DR11
      - Digest and wiring read from build/extracted rather than from the file
        that the deck included miss a patch that only changes the include, and
@@ -366,7 +367,10 @@ failed.
        about 3 min in all. The generality run and the adder's signoff have
        rows of their own in the CI budget.
      - Step times printed by .ci/run.
-     - waits for the upset study
+     - the upset bench runs at a 5 ps largest step, every node and hold
+       state of a cell in one deck; a run takes longer than planned (about
+       10 s for the 28 instances of ys_thand0_1 over 3.3 ns), and both
+       corners take about 8 min of the signoff step on 2 cores
 
 Euler tours in lclayout
 -----------------------

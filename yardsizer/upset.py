@@ -173,15 +173,21 @@ def markdown(result):
              "A double-exponential current (5 ps rise, 50 ps fall) is injected into each storage node of each cell in "
              "every hold state: Y and Z of the semi-static cells, Z and Z_N of the differential ones. It is drawn out "
              "of a node at 1 and pushed into a node at 0, and each output carries "
-             f"{bisection.LOAD:g} fF. An upset is a stored value still wrong {bisection.AFTER:g} ns after the pulse, "
-             f"in a transient with a {bisection.MAX_STEP * 1000:g} ps largest step.", "",
+             f"{bisection.LOAD:g} fF. Each hold is reached from every input low by one edge of the hold's inputs "
+             "(state 0), or by a set with every input high and then the hold's inputs (state 1), the edges "
+             f"{bisection.SETTLE:g} ns apart and the pulse {bisection.SETTLE:g} ns after the last, when Z must lie "
+             f"within {bisection.SETTLED * 100:g} % of the supply of its rail. An upset is Z on the wrong side of half the "
+             f"supply {bisection.AFTER:g} ns after the pulse, in a transient with a "
+             f"{bisection.MAX_STEP * 1000:g} ps largest step. Every node and hold state of a cell runs in one deck, "
+             "an instance each.", "",
              f"The first bisection starts from {first[0]:g} to {first[1]:g} fC and the second from {second[0]:g} to "
              f"{second[1]:g} fC. Both ends of each bracket are simulated first, and a top that does not upset or a "
              f"bottom that does is a miss with no figure. Each search stops when its ends are within "
              f"{(bisection.STOP - 1) * 100:g} % of each other and gives their geometric mean. The critical charge of "
              "a node is the lesser of the two, the disagreement is the greater over the lesser, and each cell's "
              "figures are the least critical charge and the worst disagreement over its nodes and hold states. "
-             "The locked rows are read from signoff/yardsizer.limits.toml.", "",
+             "The locked rows are read from signoff/yardsizer.limits.toml; the critical-charge row is judged at "
+             f"{typical} alone, as it says, and the other corner's charge is shown beside it.", "",
              "The node spacing is the least distance between the diffusion of one storage node and that of the "
              "other, measured on the cell's final GDS with klayout.db.", "",
              "## Cells", "",

@@ -159,7 +159,7 @@ ys_th22d_1's Z and Z_N rise slowly: a network pulls one output low through 1.00 
 
 ## Benches
 
-signoff runs four benches of our own as commands, `yardsizer bench hysteresis`, `sharing`, `contention` and `kit` (yardsizer/bench), each on the netlists that signoff extracts and hands to it. A bench writes its decks from the reference model, runs ngspice with one thread a run and two runs at once, and prints the figures that the locked rows name. An ngspice error, a figure missing from the log, an unparsed one or a netlist without the cell stops the bench with exit status 1, which signoff takes as a failed run.
+signoff runs five benches of our own as commands, `yardsizer bench hysteresis`, `sharing`, `contention`, `kit` and `upset` (yardsizer/bench), each on the netlists that signoff extracts and hands to it. A bench writes its decks from the reference model, runs ngspice with one thread a run and two runs at once, and prints the figures that the locked rows name. An ngspice error, a figure missing from the log, an unparsed one or a netlist without the cell stops the bench with exit status 1, which signoff takes as a failed run.
 
 ### Hysteresis
 
@@ -287,7 +287,7 @@ A doubled or halved figure fails these bounds, and so does the energy with each 
 | inverter | at the widest stack that draws and passes, the output inverter at 1.11/1.68 and 1.48/2.24 um, where the 20 fF cycle ratio is the larger of the two loads' at some corner |
 | keeper pmos | the keeper PMOS at 0.15 um, at that stack and at each inverter point |
 
-Each point gets the figures of the locked rows that name its gate, measured the way the benches measure them: the hysteresis bench at both corners at -40 C and 125 C, the contention bench at fs and sf, 1.08 V, -40 C (switching and the slowest edge), the kit comparison at both corners (area, DATA-NULL cycle and energy ratios, with the cycles and energies themselves), and the critical charge of Y in every hold state at typ_1p20V_25C. The critical charge is a bisection (yardsizer/bench/upset.py). A double exponential of 5 ps rise and 50 ps fall pushes charge into Y at 0 or draws it out of Y at 1, and an upset is Z still wrong 2 ns later. Both ends of the bracket, 1 and 1000 fC, run first, the search stops at hi/lo <= 1.005 and gives the geometric mean, and every hold state runs in one deck, an instance each. A sense source checks that the pulse carries its nominal charge within 5 %. A point that does not switch or hold, or that does not draw, stays in the table as failed, with its run and reason.
+Each point gets the figures of the locked rows that name its gate, measured the way the benches measure them: the hysteresis bench at both corners at -40 C and 125 C, the contention bench at fs and sf, 1.08 V, -40 C (switching and the slowest edge), the kit comparison at both corners (area, DATA-NULL cycle and energy ratios, with the cycles and energies themselves), and the critical charge of Y in every hold state at typ_1p20V_25C, by the first bisection of the upset bench (below) on Y alone. When the loop ran at 180d094, the bisection reached each hold state by single-input edges 1 ns apart and read Z against 10 % bands; the upset bench reaches it by at most two edges 0.5 ns apart and reads Z at half the supply, so a new run of the loop gives Y figures of its own (9.79 against 9.89 fC for ys_th22_1's least, from the upset run below). A point that does not switch or hold, or that does not draw, stays in the table as failed, with its run and reason.
 
 Every row carries the sha256 digest and the summed capacitance of the netlist that its decks included, read from the decks as run. A deck that included any other netlist than build/extracted/NAME.spice fails the loop with exit status 1, after the table is written.
 
@@ -306,6 +306,38 @@ ys_th22_1 and ys_th23_1 meet every row that the loop judges. No point of ys_th23
 `make keeper-check` runs the loop on two points of ys_th22_1 (ys_th22_k21 and ys_th22_k24, keepers of 0.15/0.13 and 0.15/0.43 um at the library's other sizes) from the placements stored in tech/placement, and writes build/keeper_check/pareto.csv. The stored placements are the loop's own (`generated_by` says so) and must be placed again when ys_th22_1's entry changes. signoff runs it as the fault keeper_reads_prelayout, in a clean copy, where it must pass, and with tests/faults/keeper_reads_prelayout.patch, which points the decks at the pre-layout schematic, where it must fail with the digest line.
 
 tests/test_keeper.py and tests/test_upset.py hold the steps, the Pareto marking (unequal points in both orders, a tie, a failed point), the choice, the locked rows read from the limits file, the digest and wiring of the decks as run, and the bisection on a synthetic threshold with its bracket and error cases. tests/test_keeper_second_opinions.py builds and measures ys_th22_k24 as the CI check does and compares it with runs of its own: a DATA-NULL deck whose crossings and supply and input charges are found in Python from wrdata, and a second bisection of Y from 0.5 to 300 fC.
+
+## Upset study
+
+The upset bench (`yardsizer bench upset`, yardsizer/bench/upset.py) finds the critical charge of every storage node of every state-holding cell in every hold state, by two bisections from different brackets, and signoff runs it at both of its corners. A hold state is an input vector that neither sets nor resets the cell, in either state that it holds. A double-exponential current of 5 ps rise and 50 ps fall is drawn out of a node at 1, or pushed into a node at 0, through a 0 V sense source. The storage nodes are Y and Z of the semi-static cells and Z and Z_N of the differential one, and each output carries 5 fF.
+
+| step | setting |
+|---|---|
+| the way into a hold | every input low at the operating point, then the hold's inputs in one edge (state 0), or every input high (a set) and then the hold's inputs (state 1); edges 0.5 ns apart, the first at 0.2 ns |
+| pulse | 0.5 ns after the last edge, at one time in every instance of a deck; Z must lie within 2 % of the supply of its rail 50 ps before it |
+| verdict | an upset is Z on the wrong side of half the supply 2 ns after the pulse; the sense source must see the nominal charge within 5 % |
+| transient | 5 ps largest step, every node and hold state of a cell as an instance of one deck, one deck a bisection step |
+| bisections | 1 to 1000 fC, then 0.5 to 300 fC; both ends of a bracket run first, and a top that holds or a bottom that upsets is a miss with no figure; each stops at hi/lo <= 1.005 and gives the geometric mean |
+| figures | upset.NAME_agree_pct, the worst over the cell's nodes and hold states of the larger charge over the smaller, less one; upset.NAME_qcrit_fc, the least of the lesser charge of the two; neither is printed for a cell where a search missed, and each miss is printed |
+
+Reading Z at half the supply decides the runs close to the critical charge, where the node hangs between the rails for longer than 2 ns: at ss, 1.08 V, 125 C, 41 fC left Z of ys_th23w2_1 at 0.34 V 2 ns after the pulse (B high, Z at 0). A deck, a figure or an ngspice error stops the bench with exit status 1.
+
+`make upset` (outside CI) extracts the library with `signoff extract` and runs `yardsizer upset`, the same searches at both corners with the header that the keeper loop writes, and adds the node spacing: the least distance between the diffusion of one storage node and that of the other, measured on the final GDS by yardsizer/layout/spacing.py with klayout.db. It extracts the devices and nets with LayoutToNetlist, takes Z and Z_N by their Metal1 labels and Y as the input of the inverter that drives Z, and measures between the nets' diffusion outside the gates. It writes build/upset/upset.csv and doc/upset.md, with a table of every node and hold state.
+
+`yardsizer upset --workers 4 --docs` on main at ce590d0 took 5.0 min, with a `signoff sim` of the upset bench beside it on the same eight cores. Its figures at typ_1p20V_25C equal those that `signoff sim signoff/yardsizer.toml upset --corner typ_1p20V_25C` printed from the same netlists to every printed digit:
+
+| cell | nodes | spacing (um) | least Qc tt (fC) | least Qc ss (fC) | worst disagreement tt, ss (%) | least Qc at tt on |
+|---|---|---|---|---|---|---|
+| ys_th22_1 | Y, Z | 0.820 | 9.79 | 7.61 | 0.23, 0.24 | Y at 1, A low, B high |
+| ys_th23w2_1 | Y, Z | 0.920 | 9.95 | 8.14 | 0.17, 0.27 | Y at 0, A and C low, B high |
+| ys_th23_1 | Y, Z | 0.920 | 10.08 | 8.19 | 0.21, 0.27 | Y at 0, A high, B and C low |
+| ys_th33_1 | Y, Z | 0.895 | 8.41 | 6.61 | 0.30, 0.21 | Y at 0, A and B high, C low |
+| ys_thand0_1 | Y, Z | 1.480 | 10.14 | 8.02 | 0.25, 0.24 | Y at 0, A high, B, C and D low |
+| ys_th22d_1 | Z, Z_N | 0.640 | 16.58 | 13.64 | 0.28, 0.26 | Z at 1, A low, B high |
+
+Every search found its charge inside both brackets, and the two bisections agree within 0.30 % everywhere. The critical charge of Z is 36 to 68 fC at tt on the semi-static cells, where the output inverter restores it, so Y sets each cell's figure. ys_th33_1 misses the 8.8 fC floor at tt: its keeper NMOS (0.15/0.58 um) alone holds Y at 0 with Z = 1, and TH33 is outside the keeper loop. The miss stays in signoff/pending. The floor is the locked row's at tt alone, and every cell is under it at ss, 125 C.
+
+tests/test_upset.py holds the bisection on a synthetic threshold, a top that never upsets and a bottom that already does (each a listed miss, with no figure), an ngspice error that stops the search at its first run, the least charge and the worst disagreement picked from unequal values in both orders, the way into each hold state and the deck. tests/test_upset_study.py holds the locked rows and the report, and tests/test_spacing.py the distance on drawn shapes, bad GDS files and every built cell. tests/test_upset_second_opinions.py runs the bench's deck once at 10 fC on each node and level of ys_th22_1 and compares the charge integrated from the sense source with the nominal one (within 1 %, and the node must move away from its rail), and writes a deck of its own for Z of ys_th22_1 at 1 with A high: single-input edges, a behavioural current source, and Z read at half the supply. It must hold 3 % under the bench's critical charge and upset 3 % over it. tests/test_spacing.py measures ys_th22_1's spacing a second time with Region.separation_check on the diffusion under the labelled and unlabelled Metal1, and the two agree within 1 nm.
 
 ## Routed block
 
@@ -374,7 +406,7 @@ doc/block.png was drawn by `make block-picture` (KLayout in batch, flow/picture.
 
 | path | contents |
 |---|---|
-| yardsizer/ | reference model (gates.py), schematics (styles.py), layout (layout/), characterisation and the Liberty writer (characterise/), the benches that signoff runs as commands (bench/), the keeper loop (keeper.py), LEF and Verilog writers, the block's netlist (block.py), the `yardsizer` command |
+| yardsizer/ | reference model (gates.py), schematics (styles.py), layout and node spacing (layout/), characterisation and the Liberty writer (characterise/), the benches that signoff runs as commands (bench/), the keeper loop (keeper.py), the upset study (upset.py), LEF and Verilog writers, the block's netlist (block.py), the `yardsizer` command |
 | tech/ | template, cell table, generality table, lclayout technology file (generated), stored placements (generated) |
 | cells/, lef/, verilog/ | committed views, generated by `yardsizer build` and compared with rebuilt ones by signoff |
 | lib/ | committed Liberty of each corner, generated by `yardsizer characterise` and compared with rebuilt ones by signoff |
@@ -384,4 +416,4 @@ doc/block.png was drawn by `make block-picture` (KLayout in batch, flow/picture.
 | tests/faults/ | patches that plant a deliberate test bug in a copy, for signoff's faults check |
 | tests/mutants/ | single-line deliberate test bugs, written by tests/make_mutants.py, each applied to a copy, that the tests must catch (tests/test_mutants.py) |
 | tests/cases/bad_inputs/ | bad inputs that the command must refuse with one line (tests/test_bad_inputs.py) |
-| doc/ | design review table, picture of the routed block, the keeper loop's table and plot (written by `make keeper`) |
+| doc/ | design review table, picture of the routed block, the keeper loop's table and plot (written by `make keeper`), the upset study's table (written by `make upset`) |
