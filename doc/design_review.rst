@@ -368,9 +368,10 @@ failed.
        rows of their own in the CI budget.
      - Step times printed by .ci/run.
      - the upset bench runs at a 5 ps largest step, every node and hold
-       state of a cell in one deck; a run takes longer than planned (about
-       10 s for the 28 instances of ys_thand0_1 over 3.3 ns), and both
-       corners take about 8 min of the signoff step on 2 cores
+       state of a cell in one deck; a run takes longer than planned (8 s at
+       tt and 12 s at ss for the 28 instances of ys_thand0_1 over 3.25 ns),
+       and `yardsizer upset` at 9a4a260 took 107 s at tt and 128 s at ss
+       with six runs at once, so both corners take about 8 min of CPU
 
 Euler tours in lclayout
 -----------------------

@@ -21,8 +21,12 @@ COMMAND_TESTS = {
     "yardsizer/bench/stimulus.py": ["tests/test_benches.py"],
     "yardsizer/bench/sharing.py": ["tests/test_benches.py"],
     "yardsizer/bench/kit.py": ["tests/test_kit_bench.py"],
+    "yardsizer/bench/upset.py": ["tests/test_upset.py"],
+    "yardsizer/layout/spacing.py": ["tests/test_spacing.py"],
+    "yardsizer/upset.py": ["tests/test_upset_study.py"],
 }
-BENCHES = "yardsizer/bench/"
+# files whose tests read the build: the extracted netlists, or the GDS
+BUILT = ("yardsizer/bench/", "yardsizer/layout/spacing.py")
 WORKERS = min(4, os.cpu_count() or 1)
 
 
@@ -50,8 +54,8 @@ def outcome(patch, root):
     if applied.returncode != 0:
         return f"does not apply: {applied.stdout.strip()} {applied.stderr.strip()}"
     tests = COMMAND_TESTS.get(patched_file(patch), UNIT_TESTS)
-    if patched_file(patch).startswith(BENCHES) and not (root / "build").exists():
-        # The bench tests read the extracted netlists and fail where they are missing, which would pass for a catch.
+    if patched_file(patch).startswith(BUILT) and not (root / "build").exists():
+        # These tests read the build and fail where it is missing, which would pass for a catch.
         (root / "build").symlink_to(ROOT / "build", target_is_directory=True)
     result = subprocess.run([sys.executable, "-m", "pytest", "-x", "-q", "-p", "no:cacheprovider", *tests],
                             cwd=root, env={**os.environ, "PYTHONPATH": str(root)}, capture_output=True, text=True, timeout=900)

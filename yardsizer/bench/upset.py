@@ -9,6 +9,7 @@ one bisection step is one ngspice run; the second bisection, from its own bracke
 """
 import math
 import re
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -394,6 +395,7 @@ def cell_figures(nodes):
 
 
 def bench(setting):
+    start = time.monotonic()
     names = stimulus.state_holding(setting.netlist)
     found = survey(common.header(setting.header), {name: setting.netlist for name in names}, setting.vdd,
                    setting.folder)
@@ -410,4 +412,5 @@ def bench(setting):
             continue
         lines.append(common.figure_line("upset", f"{name}_agree_pct", worst))
         lines.append(common.figure_line("upset", f"{name}_qcrit_fc", charge))
+    lines.append(f"searches of {len(names)} cells at {setting.corner}: {time.monotonic() - start:.0f} s")
     return lines

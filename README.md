@@ -324,7 +324,7 @@ Reading Z at half the supply decides the runs close to the critical charge, wher
 
 `make upset` (outside CI) extracts the library with `signoff extract` and runs `yardsizer upset`, the same searches at both corners with the header that the keeper loop writes, and adds the node spacing: the least distance between the diffusion of one storage node and that of the other, measured on the final GDS by yardsizer/layout/spacing.py with klayout.db. It extracts the devices and nets with LayoutToNetlist, takes Z and Z_N by their Metal1 labels and Y as the input of the inverter that drives Z, and measures between the nets' diffusion outside the gates. It writes build/upset/upset.csv and doc/upset.md, with a table of every node and hold state.
 
-`yardsizer upset --workers 4 --docs` on main at ce590d0 took 5.0 min, with a `signoff sim` of the upset bench beside it on the same eight cores. Its figures at typ_1p20V_25C equal those that `signoff sim signoff/yardsizer.toml upset --corner typ_1p20V_25C` printed from the same netlists to every printed digit:
+`yardsizer upset --workers 6 --docs` on main at 9a4a260 wrote doc/upset.md. Its searches took 107 s at typ_1p20V_25C and 128 s at slow_1p08V_125C with six runs at once. Its figures at typ_1p20V_25C equal those that `signoff sim signoff/yardsizer.toml upset --corner typ_1p20V_25C` printed from the same netlists (at ce590d0, whose searches were the same) to every printed digit:
 
 | cell | nodes | spacing (um) | least Qc tt (fC) | least Qc ss (fC) | worst disagreement tt, ss (%) | least Qc at tt on |
 |---|---|---|---|---|---|---|

@@ -1,8 +1,8 @@
 # Upset study
 
-Written by `yardsizer upset`, main at ce590d0, on the netlists that `signoff extract` writes; the searches took 5.0 min with 4 ngspice runs at once. A double-exponential current (5 ps rise, 50 ps fall) is injected into each storage node of each cell in every hold state: Y and Z of the semi-static cells, Z and Z_N of the differential ones. It is drawn out of a node at 1 and pushed into a node at 0, and each output carries 5 fF. An upset is a stored value still wrong 2 ns after the pulse, in a transient with a 5 ps largest step.
+Written by `yardsizer upset`, main at 9a4a260, on the netlists that `signoff extract` writes; the searches took 3.9 min with 6 ngspice runs at once. A double-exponential current (5 ps rise, 50 ps fall) is injected into each storage node of each cell in every hold state: Y and Z of the semi-static cells, Z and Z_N of the differential ones. It is drawn out of a node at 1 and pushed into a node at 0, and each output carries 5 fF. Each hold is reached from every input low by one edge of the hold's inputs (state 0), or by a set with every input high and then the hold's inputs (state 1), the edges 0.5 ns apart and the pulse 0.5 ns after the last, when Z must lie within 2 % of the supply of its rail. An upset is Z on the wrong side of half the supply 2 ns after the pulse, in a transient with a 5 ps largest step. Every node and hold state of a cell runs in one deck, an instance each.
 
-The first bisection starts from 1 to 1000 fC and the second from 0.5 to 300 fC. Both ends of each bracket are simulated first, and a top that does not upset or a bottom that does is a miss with no figure. Each search stops when its ends are within 0.5 % of each other and gives their geometric mean. The critical charge of a node is the lesser of the two, the disagreement is the greater over the lesser, and each cell's figures are the least critical charge and the worst disagreement over its nodes and hold states. The locked rows are read from signoff/yardsizer.limits.toml.
+The first bisection starts from 1 to 1000 fC and the second from 0.5 to 300 fC. Both ends of each bracket are simulated first, and a top that does not upset or a bottom that does is a miss with no figure. Each search stops when its ends are within 0.5 % of each other and gives their geometric mean. The critical charge of a node is the lesser of the two, the disagreement is the greater over the lesser, and each cell's figures are the least critical charge and the worst disagreement over its nodes and hold states. The locked rows are read from signoff/yardsizer.limits.toml; the critical-charge row is judged at typ_1p20V_25C alone, as it says, and the other corner's charge is shown beside it.
 
 The node spacing is the least distance between the diffusion of one storage node and that of the other, measured on the cell's final GDS with klayout.db.
 
@@ -19,7 +19,7 @@ The node spacing is the least distance between the diffusion of one storage node
 
 ## Every node and hold state at typ_1p20V_25C
 
-The searches at this corner took 149 s.
+The searches at this corner took 107 s.
 
 | cell | node | node at | state | inputs | first fC | second fC | apart % | Qc fC |
 |---|---|---|---|---|---|---|---|---|
@@ -116,7 +116,7 @@ No search missed its bracket.
 
 ## Every node and hold state at slow_1p08V_125C
 
-The searches at this corner took 149 s.
+The searches at this corner took 128 s.
 
 | cell | node | node at | state | inputs | first fC | second fC | apart % | Qc fC |
 |---|---|---|---|---|---|---|---|---|
