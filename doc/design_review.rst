@@ -371,7 +371,8 @@ failed.
        state of a cell in one deck; a run takes longer than planned (8 s at
        tt and 12 s at ss for the 28 instances of ys_thand0_1 over 3.25 ns),
        and `yardsizer upset` at 9a4a260 took 107 s at tt and 128 s at ss
-       with six runs at once, so both corners take about 8 min of CPU
+       with six runs at once (18 min of CPU), so both corners take about
+       9 min of the signoff step on 2 cores
 
 Euler tours in lclayout
 -----------------------
