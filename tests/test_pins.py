@@ -219,7 +219,7 @@ def test_check_file(tmp_path, drawn, kit_rules, track):
 
 
 def test_missing_file(tmp_path, drawn, kit_rules):
-    with pytest.raises(pins.PinError, match="no layout"):
+    with pytest.raises(pins.PinError, match="no GDS file there"):
         pins.check_file(tmp_path / "none.gds", "ys_test", ["A"], drawn, kit_rules)
 
 

@@ -151,7 +151,7 @@ def test_two_nodes_only(tmp_path, nodes):
 # BAD INPUTS
 
 def test_missing_file(tmp_path):
-    with pytest.raises(SpacingError, match="no such GDS file"):
+    with pytest.raises(SpacingError, match="no GDS file there"):
         spacing.node_spacing(tmp_path / "ys_pair.gds", "ys_pair", ("Z", "Z_N"))
 
 
@@ -163,7 +163,7 @@ def test_no_such_cell(tmp_path):
 def test_garbled_file(tmp_path):
     path = tmp_path / "ys_pair.gds"
     path.write_bytes(b"HEADER\x00\x06 not a stream at all\n" * 40)
-    with pytest.raises(SpacingError, match="cannot read it as GDS"):
+    with pytest.raises(SpacingError, match="can't be read as GDS"):
         spacing.node_spacing(path, "ys_pair", ("Z", "Z_N"))
 
 

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import klayout.db as db
 
 # GDS layers of the kit
@@ -31,6 +33,20 @@ def layer(layout, pair):
 
 def region(cell, layout, pair):
     return db.Region(cell.begin_shapes_rec(layer(layout, pair)))
+
+
+def read_cell(path, name, error):
+    """The layout of a GDS file and its cell of that name; error is raised where either is missing or unreadable."""
+    if not Path(path).is_file():
+        raise error(f"{path}: no GDS file there")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"{path} can't be read as GDS: {problem}") from None
+    if not layout.has_cell(name):
+        raise error(f"{path}: no cell {name}")
+    return layout, layout.cell(name)
 
 
 def write_gds(layout, target):

@@ -1,11 +1,9 @@
-from pathlib import Path
-
 import klayout.db as db
 
 from yardsizer import rules as kit_rules
 from yardsizer import template as cell_template
 from yardsizer.errors import InputError
-from yardsizer.layout.geometry import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PR_BOUNDARY, layer, region
+from yardsizer.layout.geometry import METAL1, METAL1_PIN, METAL1_TEXT, METAL2, PR_BOUNDARY, layer, read_cell, region
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -159,14 +157,5 @@ def check(layout, cell, ports, template=None, rules=None):
 
 
 def check_file(gds_path, name, ports, template=None, rules=None):
-    if not Path(gds_path).is_file():
-        raise PinError(f"no layout at {gds_path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds_path))
-    except RuntimeError as error:
-        raise PinError(f"{gds_path} can't be read: {error}") from None
-    cell = layout.cell(name)
-    if cell is None:
-        raise PinError(f"{gds_path}: no cell {name}")
+    layout, cell = read_cell(gds_path, name, PinError)
     return check(layout, cell, ports, template, rules)

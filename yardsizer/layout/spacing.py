@@ -1,11 +1,10 @@
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from yardsizer.errors import InputError, shown
-from yardsizer.layout.geometry import ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, PSD, VIA1
+from yardsizer.layout.geometry import ACTIV, CONT, GATPOLY, METAL1, METAL1_TEXT, METAL2, PSD, VIA1, read_cell
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -87,20 +86,6 @@ def least_distance(firsts, seconds, what="the two groups of polygons"):
 
 
 # EXTRACTION
-
-def read_cell(gds, name):
-    path = Path(gds)
-    if not path.is_file():
-        raise SpacingError(f"{shown(path)}: no such GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SpacingError(f"{shown(path)}: cannot read it as GDS ({error})") from None
-    if not layout.has_cell(name):
-        raise SpacingError(f"{shown(path)}: no cell {name}")
-    return layout, layout.cell(name)
-
 
 def extract(layout, cell, where):
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -202,7 +187,7 @@ def node_spacing(gds, name, nodes):
     if len(nodes) != 2:
         raise SpacingError(f"{name}: spacing is between two nodes, not {len(nodes)}")
     first, second = nodes
-    layout, cell = read_cell(gds, name)
+    layout, cell = read_cell(shown(gds), name, SpacingError)
     where = f"{shown(gds)}: {name}"
     l2n, circuit, layers = extract(layout, cell, where)
 
