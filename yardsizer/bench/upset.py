@@ -1,8 +1,8 @@
 """Critical charge of each storage node by two bisections (architecture, Upset tolerance).
 
 A double-exponential current, 5 ps rise and 50 ps fall, goes into the node in each hold state of the cell:
-drawn out of a node at 1, pushed into a node at 0. An upset is a stored value still wrong AFTER ns past the
-pulse. Both ends of a bracket run first; the top must upset and the bottom must not, else the node is a miss
+drawn out of a node at 1, pushed into a node at 0. An upset is the stored value on the wrong side of half the
+supply AFTER ns past the pulse. Both ends of a bracket run first; the top must upset and the bottom must not, else the node is a miss
 and has no figure. The search halves the bracket on a log scale until its ends are within STOP of each other
 and gives their geometric mean. Every node and hold state of a cell runs in one deck, an instance each, so that
 one bisection step is one ngspice run; the second bisection, from its own bracket, runs in decks of its own.
@@ -373,13 +373,13 @@ def survey(header, netlists, vdd, folder, workers=common.WORKERS):
                                             nodes, bracket)))
     sizes = [len(storage_nodes(arguments[2])) * len(hold_states(arguments[3])) for _, arguments in jobs]
     found = common.run_all(jobs, workers, sizes)
-    survey = {}
+    nodes_of = {}
     for index, name in enumerate(names):
         first, second = found[2 * index], found[2 * index + 1]
         if [hold for hold, _ in first] != [hold for hold, _ in second]:
             raise UpsetError(f"{name}: the two bisections searched different holds")
-        survey[name] = [Node(hold, one, other) for (hold, one), (_, other) in zip(first, second)]
-    return survey
+        nodes_of[name] = [Node(hold, one, other) for (hold, one), (_, other) in zip(first, second)]
+    return nodes_of
 
 
 def cell_figures(nodes):

@@ -335,6 +335,8 @@ Reading Z at half the supply decides the runs close to the critical charge, wher
 | ys_thand0_1 | Y, Z | 1.480 | 10.14 | 8.02 | 0.25, 0.24 | Y at 0, A high, B, C and D low |
 | ys_th22d_1 | Z, Z_N | 0.640 | 16.58 | 13.64 | 0.28, 0.26 | Z at 1, A low, B high |
 
+In the clean-clone CI run at fd88ad4 the bench printed the same figures at both corners. Its searches took 535 s at typ_1p20V_25C and 566 s at slow_1p08V_125C there, beside signoff's logic and arcs checks on two cores, and the signoff step took 1006 s, against 505 s before the bench (CI run at 0e538f4).
+
 Every search found its charge inside both brackets, and the two bisections agree within 0.30 % everywhere. The critical charge of Z is 36 to 68 fC at tt on the semi-static cells, where the output inverter restores it, so Y sets each cell's figure. ys_th33_1 misses the 8.8 fC floor at tt: its keeper NMOS (0.15/0.58 um) alone holds Y at 0 with Z = 1, and TH33 is outside the keeper loop. The miss stays in signoff/pending. The floor is the locked row's at tt alone, and every cell is under it at ss, 125 C.
 
 tests/test_upset.py holds the bisection on a synthetic threshold, a top that never upsets and a bottom that already does (each a listed miss, with no figure), an ngspice error that stops the search at its first run, the least charge and the worst disagreement picked from unequal values in both orders, the way into each hold state and the deck. tests/test_upset_study.py holds the locked rows and the report, and tests/test_spacing.py the distance on drawn shapes, bad GDS files and every built cell. tests/test_upset_second_opinions.py runs the bench's deck once at 10 fC on each node and level of ys_th22_1 and compares the charge integrated from the sense source with the nominal one (within 1 %, and the node must move away from its rail), and writes a deck of its own for Z of ys_th22_1 at 1 with A high: single-input edges, a behavioural current source, and Z read at half the supply. It must hold 3 % under the bench's critical charge and upset 3 % over it. tests/test_spacing.py measures ys_th22_1's spacing a second time with Region.separation_check on the diffusion under the labelled and unlabelled Metal1, and the two agree within 1 nm.
