@@ -151,8 +151,8 @@ Cells, flow and studies
      - Unit test on a synthetic threshold, with bracket and error cases.
      - covered: the upset bench runs both bisections on every storage node
        in every hold state and prints no figure for a cell where a search
-       missed; with `yardsizer upset` on the library every search found its
-       charge and the two agree within 0.30 % (README, Upset study)
+       missed; with `yardsizer upset` on the library at 9a4a260 every search
+       found its charge and the two agree within 0.30 % (README, Upset study)
    * - DR11
      - Digest and wiring read from build/extracted rather than from the file
        that the deck included miss a patch that only changes the include, and
@@ -368,11 +368,13 @@ failed.
        rows of their own in the CI budget.
      - Step times printed by .ci/run.
      - the upset bench runs at a 5 ps largest step, every node and hold
-       state of a cell in one deck; a run takes longer than planned (8 s at
-       tt and 12 s at ss for the 28 instances of ys_thand0_1 over 3.25 ns),
-       and `yardsizer upset` at 9a4a260 took 107 s at tt and 128 s at ss
-       with six runs at once (18 min of CPU), so both corners take about
-       9 min of the signoff step on 2 cores
+       state of a cell in one deck; in `yardsizer upset` at 9a4a260 a run
+       took longer than planned (8 s at tt and 12 s at ss for the 28
+       instances of ys_thand0_1 over 3.25 ns), and the searches took 107 s
+       at tt and 128 s at ss with six runs at once (18 min of CPU); in the
+       CI run at 6d2544e they took 609 s (tt) and 623 s (ss) beside the
+       logic and arcs checks on 2 cores, and the signoff step 1034 s
+       against 505 s at 0e538f4
 
 Euler tours in lclayout
 -----------------------

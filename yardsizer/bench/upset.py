@@ -2,9 +2,9 @@
 
 A double-exponential current, 5 ps rise and 50 ps fall, goes into the node in each hold state of the cell:
 drawn out of a node at 1, pushed into a node at 0. An upset is the stored value on the wrong side of half the
-supply AFTER ns past the pulse. Both ends of a bracket run first; the top must upset and the bottom must not, else the node is a miss
-and has no figure. The search halves the bracket on a log scale until its ends are within STOP of each other
-and gives their geometric mean. Every node and hold state of a cell runs in one deck, an instance each, so that
+supply AFTER ns past the pulse. Both ends of a bracket run first; the top must upset and the bottom must not,
+else the node is a miss and has no figure. The search halves the bracket on a log scale until its ends are within
+STOP of each other and gives their geometric mean. Every node and hold state of a cell runs in one deck, an instance each, so that
 one bisection step is one ngspice run; the second bisection, from its own bracket, runs in decks of its own.
 """
 import math
@@ -32,8 +32,9 @@ BRACKETS = (("first", FIRST), ("second", SECOND))
 # The storage nodes of each style; the first output is the stored value that is judged.
 STORAGE = {"semi-static": ("Y", "Z"), "differential": ("Z", "Z_N")}
 EDGE = common.EDGE
-# The stored value must be this close to its rail, as a share of the supply, before the pulse. At ss, 1.08 V,
-# 125 C every hold of the library sits within 2 mV of it after SETTLE.
+# The stored value must be this close to its rail, as a share of the supply, before the pulse. In a local run of
+# the searches before commit ce590d0, every hold of the library sat within 2 mV of it after SETTLE at ss, 1.08 V,
+# 125 C.
 SETTLED = 0.02
 
 
@@ -352,7 +353,7 @@ class Node:
     @property
     def charge(self):
         """The lesser of the two bisections' charges, or None where either missed."""
-        if self.misses() or self.first.charge is None or self.second.charge is None:
+        if self.first.charge is None or self.second.charge is None:
             return None
         return min(self.first.charge, self.second.charge)
 
@@ -364,14 +365,14 @@ class Node:
 def survey(header, netlists, vdd, folder, workers=common.WORKERS):
     """{name: [Node]} of every storage node and hold state of each cell of {name: netlist}, both bisections."""
     names = list(netlists)
-    jobs = []
+    jobs, sizes = [], []
     for name in names:
         logic = stimulus.cell_logic(name)
         nodes = storage_nodes(name)
         for label, bracket in BRACKETS:
             jobs.append((critical_charges, (header, netlists[name], name, logic, vdd, Path(folder) / f"{name}_{label}",
                                             nodes, bracket)))
-    sizes = [len(storage_nodes(arguments[2])) * len(hold_states(arguments[3])) for _, arguments in jobs]
+            sizes.append(len(nodes) * len(hold_states(logic)))
     found = common.run_all(jobs, workers, sizes)
     nodes_of = {}
     for index, name in enumerate(names):

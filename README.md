@@ -320,7 +320,7 @@ The upset bench (`yardsizer bench upset`, yardsizer/bench/upset.py) finds the cr
 | bisections | 1 to 1000 fC, then 0.5 to 300 fC; both ends of a bracket run first, and a top that holds or a bottom that upsets is a miss with no figure; each stops at hi/lo <= 1.005 and gives the geometric mean |
 | figures | upset.NAME_agree_pct, the worst over the cell's nodes and hold states of the larger charge over the smaller, less one; upset.NAME_qcrit_fc, the least of the lesser charge of the two; neither is printed for a cell where a search missed, and each miss is printed |
 
-Reading Z at half the supply decides the runs close to the critical charge, where the node hangs between the rails for longer than 2 ns: at ss, 1.08 V, 125 C, 41 fC left Z of ys_th23w2_1 at 0.34 V 2 ns after the pulse (B high, Z at 0). A deck, a figure or an ngspice error stops the bench with exit status 1.
+Reading Z at half the supply decides the runs close to the critical charge, where the node hangs between the rails for longer than 2 ns: in a local run of the searches before commit ce590d0, which then took such a run for an error, 41 fC left Z of ys_th23w2_1 at 0.34 V 2 ns after the pulse at ss, 1.08 V, 125 C (B high, Z at 0). A deck, a figure or an ngspice error stops the bench with exit status 1.
 
 `make upset` (outside CI) extracts the library with `signoff extract` and runs `yardsizer upset`, the same searches at both corners with the header that the keeper loop writes, and adds the node spacing: the least distance between the diffusion of one storage node and that of the other, measured on the final GDS by yardsizer/layout/spacing.py with klayout.db. It extracts the devices and nets with LayoutToNetlist, takes Z and Z_N by their Metal1 labels and Y as the input of the inverter that drives Z, and measures between the nets' diffusion outside the gates. It writes build/upset/upset.csv and doc/upset.md, with a table of every node and hold state.
 
