@@ -201,3 +201,41 @@ def test_garbled_table_is_refused(tmp_path):
 def test_unknown_cell_is_refused():
     with pytest.raises(cells.CellError, match="no cell ys_nope"):
         cells.cell("ys_nope")
+
+
+# RESET STACK ORDER
+@pytest.mark.parametrize("order", [["B", "A"], ["A", "B"]])
+def test_a_reset_order_of_every_input_once_is_taken(order):
+    assert problem({**TH22, "reset_order": order}) is None
+
+
+@pytest.mark.parametrize("order", [["A"], ["A", "A"], ["A", "B", "C"], ["A", "C"], "AB", [1, 2], []])
+def test_a_garbled_reset_order_is_refused(order):
+    assert problem({**TH22, "reset_order": order}).startswith("reset_order:")
+
+
+def test_a_differential_cell_takes_no_reset_order():
+    assert problem({**TH22D, "reset_order": ["A", "B"]}).startswith("reset_order: not a key")
+
+
+# SIZES OF THE DEVICES ON ONE INPUT
+@pytest.mark.parametrize("key", ["set_nmos_by_input", "reset_pmos_by_input"])
+def test_sizes_by_input_are_taken(key):
+    assert problem({**TH22, key: {"A": {"w": 0.6, "l": 0.13}}}) is None
+
+
+@pytest.mark.parametrize("sizes, message", [
+    ({"C": {"w": 0.6, "l": 0.13}}, "C is not an input of TH22"),
+    ({"A": {"w": 0.14, "l": 0.13}}, "A: w = 0.14 um, under the template's min_width"),
+    ({"A": {"w": 0.6, "l": 0.12}}, "A: l = 0.12 um, under the template's min_length"),
+    ({"A": {"w": 0.6}}, "A: must be { w = ..., l = ... }"),
+    ({}, "must be { INPUT"),
+    ([0.6, 0.13], "must be { INPUT"),
+])
+def test_garbled_sizes_by_input_are_refused(sizes, message):
+    found = problem({**TH22, "reset_pmos_by_input": sizes})
+    assert found.startswith("reset_pmos_by_input:") and message in found
+
+
+def test_least_width_by_input_is_taken():
+    assert problem({**TH22, "set_nmos_by_input": {"B": {"w": 0.15, "l": 0.13}}}) is None

@@ -216,8 +216,35 @@ def test_every_subset_rises_and_falls_in_every_order():
     sequences = {edge.sequence for edge in edges}
     assert len(sequences) == 4 + 6 * 2 + 4 * 6 + 24
     assert len(edges) == 392
-    assert len(cycles) == 24
+    # Every order of AB, BC and AD, of the four triples (each holds one of them) and of all four
+    assert len(cycles) == 3 * 2 + 4 * 6 + 24
     assert "raise D B C, lower D B C" in sequences
+
+
+def test_a_cycle_of_one_set_product_counts():
+    th23w2 = cell_logic("ys_th23w2_1")
+    edges, cycles = kit.schedule(th23w2, list(kit.orders(th23w2.inputs)), 5.0)
+    labels = [cycle.label for cycle in cycles]
+    assert "raise A, lower A" in labels
+    assert "raise C B, lower C B" in labels
+    assert "raise B, lower B" not in labels
+    # A alone, A with B or C in either order, B and C in either order, and all three in six orders
+    assert len(cycles) == 1 + 2 * 2 + 2 + 6
+    alone = cycles[labels.index("raise A, lower A")]
+    assert (edges[alone.set_edge].pin, edges[alone.set_edge].level) == ("A", 1)
+    assert (edges[alone.reset_edge].pin, edges[alone.reset_edge].level) == ("A", 0)
+
+
+def test_a_sequence_that_never_sets_is_no_cycle():
+    edges, cycles = kit.schedule(cell_logic("ys_th22_1"), [(("B",), ("B",))], 20.0)
+    assert len(edges) == 2
+    assert cycles == []
+
+
+def test_a_sequence_that_sets_twice_fails():
+    th22 = cell_logic("ys_th22_1")
+    with pytest.raises(common.BenchError, match="does not end with every input low"):
+        kit.schedule(th22, [(("A", "B"), ("A",))], 5.0)
 
 
 def test_a_cycle_sets_where_the_set_function_becomes_true():
@@ -241,16 +268,29 @@ def test_a_load_without_a_window_fails():
         kit.schedule(cell_logic("ys_th22_1"), [(("A", "B"), ("A", "B"))], 10.0)
 
 
-def test_runs_cover_every_order_at_the_hazard_load_and_the_cycles_at_both():
-    thand0 = cell_logic("ys_thand0_1")
-    found = kit.runs(thand0)
+@pytest.mark.parametrize("name", ["ys_thand0_1", "ys_th23w2_1"])
+def test_runs_cover_every_order_at_the_hazard_load_and_the_cycles_at_both(name):
+    gate = cell_logic(name)
+    every = list(kit.orders(gate.inputs))
+    setting = [sequence for sequence in every if kit.schedule(gate, [sequence], 5.0)[1]]
+    found = kit.runs(gate)
     for load in kit.LOADS:
         taken = [sequence for run_load, sequences in found if run_load == load for sequence in sequences]
-        full = [sequence for sequence in kit.orders(thand0.inputs) if len(sequence[0]) == 4]
-        assert taken == (list(kit.orders(thand0.inputs)) if load == kit.HAZARD_LOAD else full)
+        assert taken == (every if load == kit.HAZARD_LOAD else setting)
+    cycles = {load: [cycle.label for run_load, sequences in found if run_load == load
+                     for cycle in kit.schedule(gate, sequences, load)[1]] for load in kit.LOADS}
+    assert cycles[5.0] == cycles[20.0]
+    assert len(cycles[20.0]) == len(setting)
     for load, sequences in found:
-        edges, _ = kit.schedule(thand0, sequences, load)
+        edges, _ = kit.schedule(gate, sequences, load)
         assert edges[-1].stop - edges[0].start <= kit.RUN_LENGTH
+
+
+def test_the_cycle_of_a_alone_is_metered_at_both_loads():
+    th23w2 = cell_logic("ys_th23w2_1")
+    for load in kit.LOADS:
+        sequences = [sequence for run_load, group in kit.runs(th23w2) if run_load == load for sequence in group]
+        assert (("A",), ("A",)) in sequences
 
 
 def test_a_complement_rail_counts_while_it_is_high():

@@ -33,6 +33,35 @@ def test_th22_stacks_mirror():
     assert device["XNK"].w == pytest.approx(0.15) and device["XNK"].l == pytest.approx(0.43)
 
 
+def reset_stack(circuit):
+    """Gates of the reset PMOS from VDD down to Y, following the series chain."""
+    devices = [device for device in circuit.devices if device.name.startswith("XPR")]
+    found, node = [], "VDD"
+    while node != "Y":
+        device = next(device for device in devices if device.drain == node)
+        found.append(device.gate)
+        node = device.source
+    assert len(found) == len(devices)
+    return found
+
+
+@pytest.mark.parametrize("order", [None, ["B", "C", "A"], ["C", "A", "B"]])
+def test_reset_stack_follows_the_order_from_vdd_to_y(order):
+    entry = {"style": "semi-static", "gate": "TH23w2", **SIZES, **({"reset_order": order} if order else {})}
+    circuit = styles.schematic("ys_th23w2_x", entry)
+    assert reset_stack(circuit) == (order or ["A", "B", "C"])
+
+
+def test_sizes_by_input_go_to_the_devices_of_that_input():
+    entry = {"style": "semi-static", "gate": "TH23w2", **SIZES, "reset_order": ["C", "B", "A"],
+             "set_nmos_by_input": {"A": {"w": 0.6, "l": 0.13}}, "reset_pmos_by_input": {"A": {"w": 1.0, "l": 0.13}}}
+    circuit = styles.schematic("ys_th23w2_x", entry)
+    widths = {(device.name[:3], device.gate): device.w for device in circuit.devices if device.name[:3] in ("XNS", "XPR")}
+    assert widths == {("XNS", "A"): 0.6, ("XNS", "B"): 0.74, ("XNS", "C"): 0.74,
+                      ("XPR", "A"): 1.0, ("XPR", "B"): 0.74, ("XPR", "C"): 0.74}
+    assert reset_stack(circuit) == ["C", "B", "A"]
+
+
 def test_set_network_conducts_exactly_on_set():
     from yardsizer import gates
     for name in ("TH22", "TH23", "TH23w2", "THand0", "TH54w322"):

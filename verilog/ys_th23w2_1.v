@@ -33,9 +33,9 @@ module ys_th23w2_1 (A, B, C, Z);
 
   // DELAYS: the middle entries of the typical Liberty (typ_1p20V_25C): input slew 0.3294 ns, load 0.0648 pF
   specify
-    (A => Z) = (0.404, 0.387);
-    (B => Z) = (0.425, 0.397);
-    (C => Z) = (0.444, 0.407);
+    (A => Z) = (0.405, 0.485);
+    (B => Z) = (0.431, 0.441);
+    (C => Z) = (0.440, 0.432);
   endspecify
 endmodule
 `endcelldefine

@@ -26,7 +26,8 @@ REQUIRED = {
     "static": ("style", "function", "placement", "reason"),
     "no logic": ("style", "function"),
 }
-OPTIONAL = {"no logic": ("sites",)}
+OPTIONAL = {"semi-static": ("reset_order", "set_nmos_by_input", "reset_pmos_by_input"), "no logic": ("sites",)}
+BY_INPUT = ("set_nmos_by_input", "reset_pmos_by_input")
 FUNCTIONS = {"static": ("inverter",), "no logic": ("tap", "fill")}
 
 
@@ -82,6 +83,28 @@ def size_problem(key, size, template):
     return None
 
 
+def order_problem(order, gate_name):
+    """What is wrong with a reset stack order, its inputs from VDD to Y, or None."""
+    inputs = gates.gate(gate_name).inputs
+    if not isinstance(order, list) or sorted(order, key=str) != sorted(inputs):
+        return f"{order!r} must name {', '.join(inputs)} once each, from VDD to Y"
+    return None
+
+
+def by_input_problem(key, sizes, gate_name, template):
+    """What is wrong with the sizes of one network's devices on named inputs, or None."""
+    inputs = gates.gate(gate_name).inputs
+    if not isinstance(sizes, dict) or not sizes:
+        return "must be { INPUT = { w = ..., l = ... }, ... }"
+    for pin, size in sizes.items():
+        if pin not in inputs:
+            return f"{pin} is not an input of {gate_name} ({', '.join(inputs)})"
+        found = size_problem(key.removesuffix("_by_input"), size, template)
+        if found:
+            return f"{pin}: {found}"
+    return None
+
+
 def entry_problem(name, entry, template):
     """The first thing wrong with one entry, as 'key: why', or None."""
     if not NAME.fullmatch(name):
@@ -105,6 +128,10 @@ def entry_problem(name, entry, template):
             gates.gate(entry["gate"])
         except gates.GateError as error:
             return f"gate: {error}"
+    if "reset_order" in entry:
+        found = order_problem(entry["reset_order"], entry.get("gate"))
+        if found:
+            return f"reset_order: {found}"
     if "function" in entry and entry["function"] not in FUNCTIONS[style]:
         return f"function: {entry['function']!r} is not one of {', '.join(FUNCTIONS[style])}"
     if "placement" in entry:
@@ -120,6 +147,11 @@ def entry_problem(name, entry, template):
         found = size_problem(key, entry[key], template)
         if found:
             return f"{key}: {found}"
+    for key in BY_INPUT:
+        if key in entry:
+            found = by_input_problem(key, entry[key], entry["gate"], template)
+            if found:
+                return f"{key}: {found}"
     return None
 
 

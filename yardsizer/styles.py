@@ -73,10 +73,11 @@ def flatten(tree):
 
 
 class Builder:
-    def __init__(self, kind, prefix, size):
+    def __init__(self, kind, prefix, size, by_input=None):
         self.kind = kind
         self.prefix = prefix
         self.size = size
+        self.by_input = by_input or {}      # input -> size of the devices that it drives
         self.devices = []
         self.nodes = 0
 
@@ -87,7 +88,7 @@ class Builder:
     def place(self, tree, top, bottom, outer_first_at_bottom=False):
         if isinstance(tree, str):
             name = f"X{self.prefix}{len(self.devices) + 1}"
-            self.devices.append(Device(name, self.kind, top, tree, bottom, **self.size))
+            self.devices.append(Device(name, self.kind, top, tree, bottom, **self.by_input.get(tree, self.size)))
             return
         kind, children = tree
         if kind == "parallel":
@@ -110,14 +111,22 @@ def size(entry, key):
         raise StyleError(f"{key}: missing, or not {{ w = ..., l = ... }}") from None
 
 
+def sizes_by_input(entry, key):
+    found = entry.get(key, {})
+    if not isinstance(found, dict):
+        raise StyleError(f"{key}: not {{ INPUT = {{ w = ..., l = ... }}, ... }}")
+    return {pin: size(found, pin) for pin in found}
+
+
 # STYLES
 def semi_static(name, entry):
     gate = gates.gate(entry["gate"])
-    set_network = Builder("n", "NS", size(entry, "set_nmos"))
-    # The first input sits next to the rail in both stacks, so the two rows mirror each other.
+    set_network = Builder("n", "NS", size(entry, "set_nmos"), sizes_by_input(entry, "set_nmos_by_input"))
+    # Unless the cell table orders the reset stack, the first input sits next to the rail in both stacks, so
+    # the two rows mirror each other.
     set_network.place(flatten(factor(gate.set_products)), "Y", "VSS", outer_first_at_bottom=True)
-    reset_network = Builder("p", "PR", size(entry, "reset_pmos"))
-    reset_network.place(("series", list(gate.inputs)), "VDD", "Y")
+    reset_network = Builder("p", "PR", size(entry, "reset_pmos"), sizes_by_input(entry, "reset_pmos_by_input"))
+    reset_network.place(("series", list(entry.get("reset_order", gate.inputs))), "VDD", "Y")
     devices = set_network.devices + reset_network.devices + [
         Device("XNO", "n", "Z", "Y", "VSS", **size(entry, "output_nmos")),
         Device("XPO", "p", "Z", "Y", "VDD", **size(entry, "output_pmos")),

@@ -197,7 +197,8 @@ class Edge:
 
 @dataclass(frozen=True)
 class Cycle:
-    """A DATA-NULL cycle: every input rises in one order and falls in another."""
+    """A DATA-NULL cycle: from every input low, some inputs rise until the cell sets, and all fall until it
+    resets."""
     label: str
     set_edge: int
     reset_edge: int
@@ -215,7 +216,7 @@ def orders(inputs):
 
 def schedule(cell_logic, sequences, load):
     """The edges of the sequences from every input low, with the reference's state, and the DATA-NULL cycles
-    among them."""
+    among them: every sequence that sets the cell, whether all of its inputs rise or only some."""
     if load not in SWITCH_WINDOW:
         raise common.BenchError(f"no window for a load of {load:g} fF")
     vector, state = cell_logic.start()
@@ -234,9 +235,9 @@ def schedule(cell_logic, sequences, load):
                 state = following
         if any(vector.values()) or state:
             raise common.BenchError(f"{cell_logic.name}: {label} does not end with every input low and reset")
-        if len(rising) < len(cell_logic.inputs):
-            continue
         switching = [index for index in range(first, len(edges)) if edges[index].before != edges[index].after]
+        if not switching:
+            continue
         if len(switching) != 2 or edges[switching[0]].after != 1 or switching[1] != len(edges) - 1:
             raise common.BenchError(f"{cell_logic.name}: {label} does not set once and reset on the last edge")
         cycles.append(Cycle(label, switching[0], switching[1], edges[first].start, edges[-1].stop))
@@ -247,12 +248,13 @@ def runs(cell_logic):
     """(load, sequences) of each run: every subset and order at the hazard load, the DATA-NULL cycles at every
     load; each run at most RUN_LENGTH long."""
     every = list(orders(cell_logic.inputs))
-    full = [sequence for sequence in every if len(sequence[0]) == len(cell_logic.inputs)]
     found = []
     for load in LOADS:
         group, length = [], 0.0
-        for sequence in every if load == HAZARD_LOAD else full:
-            edges, _ = schedule(cell_logic, [sequence], load)
+        for sequence in every:
+            edges, cycles = schedule(cell_logic, [sequence], load)
+            if load != HAZARD_LOAD and not cycles:
+                continue
             taken = edges[-1].stop - edges[0].start
             if group and length + taken > RUN_LENGTH:
                 found.append((load, group))

@@ -40,7 +40,7 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 | cell | function | placement | width (um) | area (um2) | Metal2 (um2) |
 |---|---|---|---|---|---|
 | ys_th22_1 | semi-static TH22, set AB, reset PMOS 1.90 um, inverter 1.11/1.68 um, keeper NMOS 0.15/0.43 um, keeper PMOS 0.15 um | lclayout | 3.36 | 16.93 | 0 |
-| ys_th23w2_1 | semi-static TH23w2, set A + BC, reset PMOS 1.90 um, keeper NMOS 0.15/0.63 um, keeper PMOS 0.15 um | lclayout | 4.32 | 21.77 | 0 |
+| ys_th23w2_1 | semi-static TH23w2, set A + BC, reset PMOS 1.90 um in the order C, B, A from VDD, keeper NMOS 0.15/0.63 um, keeper PMOS 0.15 um | lclayout | 4.32 | 21.77 | 0 |
 | ys_th23_1 | semi-static TH23, set AB + AC + BC, reset PMOS 1.50 um, keeper NMOS 0.15/0.63 um, keeper PMOS 0.15 um | lclayout | 5.76 | 29.03 | 1.340 |
 | ys_th33_1 | semi-static TH33, set ABC, keeper NMOS 0.15/0.58 um | lclayout | 3.84 | 19.35 | 0 |
 | ys_thand0_1 | semi-static THand0, set AB + BC + AD, reset PMOS 1.25 um, keeper NMOS 0.15/0.58 um | lclayout | 5.76 | 29.03 | 3.287 |
@@ -217,7 +217,7 @@ The kit bench runs each cell beside the smallest composition of kit cells found 
 | ys_th33_1 | Z = nor2(a21oi(A, B, Z), a221oi(A, Z, B, Z, C)) |
 | ys_thand0_1 | Z = a21oi(a21oi(A, D, Z), o21ai(A, C, B), nor4(A, B, C, D)) |
 
-Both sides get the same 20 ps input edges and 5 fF and then 20 fF on each output. At 5 fF every nonempty subset of the inputs rises one at a time in every order and falls in the same order; at 20 fF every input does. Before any ratio, each window of every run is judged against the reference model, on both sides: an output that must hold never crosses half the supply, one that must switch crosses it exactly once, and every output ends its window within 10 % of its rail. A composition or cell that fails stops the bench, so no ratio is printed. An edge that switches an output gets 0.9 ns at 5 fF and 1.5 ns at 20 fF, and one that only moves inner nodes 0.5 ns. In a local run on the cells of commit b786723, against 1.5 ns after every edge, no cycle moved by more than 0.8 % at slow_1p08V_125C.
+Both sides get the same 20 ps input edges and 5 fF and then 20 fF on each output. At 5 fF every nonempty subset of the inputs rises one at a time in every order and falls in the same order. At 20 fF each of these that sets the cell does. Every such sequence that sets the cell is a DATA-NULL cycle, whether all of the inputs rise or only those of one set product (A alone for ys_th23w2_1, as a completion gate of the routed block sees it whenever its bit is 1), and the delay and energy ratios are taken over all of them. Before any ratio, each window of every run is judged against the reference model, on both sides: an output that must hold never crosses half the supply, one that must switch crosses it exactly once, and every output ends its window within 10 % of its rail. A composition or cell that fails stops the bench, so no ratio is printed. An edge that switches an output gets 0.9 ns at 5 fF and 1.5 ns at 20 fF, and one that only moves inner nodes 0.5 ns. In a local run on the cells of commit b786723, against 1.5 ns after every edge, no cycle moved by more than 0.8 % at slow_1p08V_125C.
 
 | figure | definition |
 |---|---|
