@@ -532,8 +532,10 @@ kit's models.
        0.15 um). Only points that meet every locked row at both corners are
        chosen.
      - The keeper loop's table; the locked kit_energy rows.
-     - covered for ys_th22_1, ys_th23_1 and ys_th23w2_1: their chosen points
-       have energy ratios of 0.90, 0.80 and 0.95 at tt (run at 180d094)
+     - covered for ys_th22_1 and ys_th23_1: their chosen points have energy
+       ratios of 0.90 and 0.80 at tt (run at 180d094); ys_th23w2_1's cycle of
+       A alone, which that run did not count (L1), leaves it at 1.19 and
+       listed
    * - DR25
      - Choosing the keeper on first-axis figures and then holding it
        conflicts with the 8.8 fC floor: Y of ys_th23w2_1 holds 9.16 fC at
@@ -545,8 +547,8 @@ kit's models.
        hysteresis, kit ratios).
      - The keeper loop's table and its choice test.
      - covered: the loop chooses over both axes among the points that meet
-       the locked rows; ys_th23w2_1's chosen point misses its kit delay row
-       by 1.8 % (tt) and 2.7 % (ss) and stays in signoff/pending
+       the locked rows; ys_th23w2_1, resized since for L1, misses its kit
+       delay row by 13 % (tt) and 12 % (ss) and stays in signoff/pending
 
 The review did not show the margins of the Metal2 trunks or the cost of the
 trunk search. The present work draws the trunks to the kit's Mn rules from
@@ -603,3 +605,20 @@ signoff plants in a copy, builds, extracts and runs:
        1.030 ns at fs against 0.621 ns; in a local run of the patched copy
        the hysteresis bench, whose window is 3 ns, did not catch it
 
+Faults found in the built library
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 25 25
+
+   * - id
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - The kit bench timed and metered only cycles in which every input
+       rose, so ys_th23w2_1's cycle of A alone, 1.43 times the kit's energy,
+       went unseen.
+     - Every cycle that sets the cell counts.
+     - tests/test_kit_bench.py; kit_energy_th23w2_1, listed

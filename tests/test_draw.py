@@ -343,7 +343,7 @@ def test_unmatched_pins(options, starved):
 
 
 # PLAN
-@pytest.mark.parametrize("name, sites", [("ys_th22_1", 7), ("ys_inv_1", 3), ("ys_th23w2_1", 9)])
+@pytest.mark.parametrize("name, sites", [("ys_th22_1", 7), ("ys_inv_1", 3), ("ys_th23w2_1", 8)])
 def test_plan_takes_the_narrowest_routed_frame(monkeypatch, name, sites, kit_template, kit_rules):
     routed = []
     route = draw.Router.route

@@ -40,7 +40,7 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 | cell | function | placement | width (um) | area (um2) | Metal2 (um2) |
 |---|---|---|---|---|---|
 | ys_th22_1 | semi-static TH22, set AB, reset PMOS 1.90 um, inverter 1.11/1.68 um, keeper NMOS 0.15/0.43 um, keeper PMOS 0.15 um | lclayout | 3.36 | 16.93 | 0 |
-| ys_th23w2_1 | semi-static TH23w2, set A + BC, reset PMOS 1.90 um in the order C, B, A from VDD, keeper NMOS 0.15/0.63 um, keeper PMOS 0.15 um | lclayout | 4.32 | 21.77 | 0 |
+| ys_th23w2_1 | semi-static TH23w2, set A + BC with A's NMOS at 0.60 um, reset PMOS C, B, A from VDD at 1.90, 1.90 and 1.00 um, keeper NMOS 0.15/0.43 um, keeper PMOS 0.15 um | lclayout | 3.84 | 19.35 | 0 |
 | ys_th23_1 | semi-static TH23, set AB + AC + BC, reset PMOS 1.50 um, keeper NMOS 0.15/0.63 um, keeper PMOS 0.15 um | lclayout | 5.76 | 29.03 | 1.340 |
 | ys_th33_1 | semi-static TH33, set ABC, keeper NMOS 0.15/0.58 um | lclayout | 3.84 | 19.35 | 0 |
 | ys_thand0_1 | semi-static THand0, set AB + BC + AD, reset PMOS 1.25 um, keeper NMOS 0.15/0.58 um | lclayout | 5.76 | 29.03 | 3.287 |
@@ -50,7 +50,7 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 | ys_fill_1 | rails, NWell and pSD | none | 0.48 | 2.42 | 0 |
 | ys_fill_2 | rails, NWell and pSD | none | 0.96 | 4.84 | 0 |
 
-ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit 3ca4bed, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th22_1, ys_th23_1 and ys_th23w2_1 are the keeper loop's choice (see Keeper sizing loop), and their widths and Metal2 areas come from the build at commit 187bea3. Unless a row says otherwise, a semi-static cell has 0.74 um set NMOS, a 1.12 um reset stack, a 0.74/1.12 um output inverter and a 0.30 um keeper PMOS. The sizes of ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. In local runs of that probe on the sources of commit 3ca4bed, the least margin is 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
+ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit 3ca4bed, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th22_1 and ys_th23_1 are the keeper loop's choice (see Keeper sizing loop), and their widths and Metal2 areas come from the build at commit 187bea3. ys_th23w2_1 starts from the loop's choice and is sized for the cycle of A alone (see Kit comparison). Its width and Metal2 area come from the build at commit c79b728 and its area from the clean-clone CI run at commit 823adf0. Unless a row says otherwise, a semi-static cell has 0.74 um set NMOS, a 1.12 um reset stack, a 0.74/1.12 um output inverter and a 0.30 um keeper PMOS. The sizes of ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. In local runs of that probe on the sources of commit 3ca4bed, the least margin is 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
 
 The fill cells carry the template's NWell and pSD, so that any gap that they fill keeps NW.b and pSD.k, but no ties. Every other cell carries its own, and a fill with ties would be ys_tap_1 again. Their LEF class is CORE SPACER, as for the kit's fill cells. Like the tap, they have no logic, and signoff runs a stated bench on them in its place (benches/fill.sp, the current from VDD to VSS of each, at most 1 nA).
 
@@ -179,11 +179,13 @@ In the CI run at commit 35e8310 every cell passed at both corners and both tempe
 | cell | typ -40 C | typ 125 C | slow -40 C | slow 125 C |
 |---|---|---|---|---|
 | ys_th22_1 | 0.156, 0.240 | 0.171, 0.200 | 0.248, 0.468 | 0.256, 0.327 |
-| ys_th23w2_1 | 0.160, 0.280 | 0.175, 0.260 | 0.258, 0.497 | 0.265, 0.421 |
+| ys_th23w2_1 | 0.164, 0.226 | 0.178, 0.218 | 0.259, 0.386 | 0.265, 0.347 |
 | ys_th23_1 | 0.189, 0.310 | 0.208, 0.291 | 0.305, 0.549 | 0.316, 0.469 |
 | ys_th33_1 | 0.214, 0.256 | 0.233, 0.238 | 0.358, 0.448 | 0.358, 0.381 |
 | ys_thand0_1 | 0.190, 0.386 | 0.211, 0.348 | 0.303, 0.709 | 0.318, 0.565 |
 | ys_th22d_1 | 0.456, 0.459 | 0.496, 0.500 | 0.762, 0.767 | 0.775, 0.780 |
+
+The ys_th23w2_1 row comes from the clean-clone CI run at commit 823adf0, after the cell was resized (see Kit comparison).
 
 ### Charge sharing at the other corners
 
@@ -198,11 +200,13 @@ In the CI run at commit 9b27e96 every cell switched at both corners. The slowest
 | cell | paths | slowest at fs (ns) | slowest at sf (ns) | slowest set (ns) | slowest reset (ns) |
 |---|---|---|---|---|---|
 | ys_th22_1 | AB | 0.173 | 0.187 | 0.187 | 0.159 |
-| ys_th23w2_1 | A, BC | 0.263 | 0.230 | 0.224 | 0.263 |
+| ys_th23w2_1 | A, BC | 0.361 | 0.269 | 0.225 | 0.361 |
 | ys_th23_1 | AB, AC, BC | 0.338 | 0.275 | 0.238 | 0.338 |
 | ys_th33_1 | ABC | 0.428 | 0.358 | 0.358 | 0.428 |
 | ys_thand0_1 | AB, AD, BC | 0.726 | 0.434 | 0.274 | 0.726 |
 | ys_th22d_1 | AB | 0.621 | 0.599 | 0.616 | 0.621 |
+
+The ys_th23w2_1 row comes from the clean-clone CI run at commit 823adf0, after the cell was resized (see Kit comparison); its reset at fs now fights the 0.15/0.43 um keeper NMOS.
 
 ### Kit comparison
 
@@ -227,20 +231,20 @@ Both sides get the same 20 ps input edges and 5 fF and then 20 fF on each output
 | kit.NAME_supply_energy_ratio | the same from VDD alone, printed beside it and bound by no row |
 | kit.NAME_cycle_ps_5ff and _20ff, kit.NAME_kit_cycle_ps_5ff and _20ff | the cycles behind the delay ratio |
 
-We count the inputs' charge because a driving gate pays for it from its own supply, and our cells' inputs carry less charge than the compositions'. The choice decides a row, so it is written down in signoff/pending: in the CI run at commit 9b27e96, from VDD alone ys_th23w2_1 comes to 1.02 at typ, over the 1.0 of the locked row, which passes as printed (0.95). ys_th22_1 comes to 0.99 from VDD alone.
+We count the inputs' charge because a driving gate pays for it from its own supply, and our cells' inputs carry less charge than the compositions'. The choice decides a row, so it is written down in signoff/pending: in the clean-clone CI run at commit 823adf0, from VDD alone ys_thand0_1 comes to 1.07 at typ, over the 1.0 of the locked row, which passes as printed (0.92). ys_th22_1 comes to 0.99 from VDD alone, and ys_th23w2_1 misses its row either way.
 
-In the CI run at commit 9b27e96:
+In the clean-clone CI run at commit 823adf0:
 
 | cell | area | delay (typ, slow) | energy (typ, slow) | energy from VDD (typ, slow) | cycle at typ, ours against the kit's, 5 fF and 20 fF (ps) |
 |---|---|---|---|---|---|
 | ys_th22_1 | 0.718 | 0.770, 0.774 | 0.901, 0.894 | 0.987, 0.973 | 184 / 239, 248 / 347 |
-| ys_th23w2_1 | 0.857 | 1.018, 1.027 | 0.946, 0.936 | 1.018, 1.003 | 253 / 248, 350 / 357 |
+| ys_th23w2_1 | 0.762 | 1.132, 1.121 | 1.192, 1.170 | 1.244, 1.215 | 281 / 248, 385 / 357 |
 | ys_th22d_1 | 0.750 | 1.504, 1.541 | 1.099, 1.102 | 1.180, 1.179 | 400 / 361, 933 / 620 |
-| ys_th23_1 | 0.842 | 0.983, 0.999 | 0.797, 0.788 | 0.791, 0.781 | 290 / 294, 395 / 463 |
+| ys_th23_1 | 0.842 | 0.983, 0.998 | 0.854, 0.845 | 0.821, 0.810 | 290 / 295, 396 / 464 |
 | ys_th33_1 | 0.627 | 0.950, 0.957 | 0.819, 0.817 | 0.896, 0.890 | 333 / 350, 451 / 480 |
-| ys_thand0_1 | 0.762 | 1.256, 1.240 | 0.828, 0.823 | 0.978, 0.963 | 415 / 330, 540 / 468 |
+| ys_thand0_1 | 0.762 | 1.252, 1.235 | 0.924, 0.913 | 1.074, 1.056 | 415 / 332, 540 / 468 |
 
-ys_th22_1, ys_th23_1 and ys_th33_1 meet every kit row, the first two at the keeper loop's sizes. The delay rows of ys_th23w2_1, ys_thand0_1 and ys_th22d_1 and the energy row of ys_th22d_1 fail and stay in signoff/pending with their figures. The bench prints the cycles, not their set and reset sides. ys_th23w2_1's 5 fF cycle is 2 % over the kit's, the closest that the keeper loop found. ys_thand0_1 was not in the loop, and its reset through four PMOS is still the slowest edge. ys_th22d_1's outputs rise through its 0.30 um pair PMOS alone, which at 20 fF takes its cycle to 933 ps against 620 ps at typ, and the pair sweep is where this is to be won back.
+ys_th22_1, ys_th23_1 and ys_th33_1 meet every kit row, the first two at the keeper loop's sizes. The delay rows of ys_th23w2_1, ys_thand0_1 and ys_th22d_1 and the energy rows of ys_th23w2_1 and ys_th22d_1 fail and stay in signoff/pending with their figures. The bench prints the cycles, not their set and reset sides. ys_th23w2_1's worst energy is that of A alone rising and falling at 5 fF (36.6 against 30.7 fJ at typ, in a local run of the bench's measurement on the extraction of commit c79b728), the cycle that its entry in tech/cells.toml is sized for: the reset stack runs C, B, A from VDD, so that its inner nodes stay at VDD through that cycle, and A's devices are narrower. Its 5 fF cycle is 13 % over the kit's. ys_thand0_1 was not in the loop, and its reset through four PMOS is still the slowest edge. ys_th22d_1's outputs rise through its 0.30 um pair PMOS alone, which at 20 fF takes its cycle to 933 ps against 620 ps at typ, and the pair sweep is where this is to be won back.
 
 tests/test_kit_bench.py runs the bench on ys_th22_1 at tt with the kit's schematic netlist (not an extraction) and divides the printed cycle times by hand: the ratio must equal the printed one, and each cycle must lie where twice a set or twice a reset delay can't. The same file refuses a composition whose feedback comes from a constant in a real hazard run.
 
@@ -250,8 +254,8 @@ Each fault is a patch in tests/faults that signoff plants in a copy, which it th
 
 | fault | patch | must fail | what the benches saw |
 |---|---|---|---|
-| the reset PMOS of ys_th23w2_1 at a third of their width (1.90 to 0.635 um since the keeper loop, all three, because the cell table sizes the stack together) | th23w2_reset_narrow.patch | spec:contention_th23w2_1 | contention.ys_th23w2_1_pass = 0 (local signoff run at 187bea3: both resets at fs unfinished after 5 ns) |
-| the lower set NMOS of the B-C branch of ys_th23w2_1 (XNS3) at a third (0.245 um) | th23w2_set_branch_narrow.patch | spec:contention_th23w2_1 | not caught since the keeper loop's sizes: the set through B and C takes 0.621 ns at sf against 0.230 ns without the fault (local signoff run at 187bea3), within the 1.0 ns row; listed in signoff/pending |
+| the reset PMOS of ys_th23w2_1 at a third of their width (1.90 to 0.635 um for C and B, 1.00 to 0.335 um for A) | th23w2_reset_narrow.patch | spec:contention_th23w2_1 | contention.ys_th23w2_1_pass = 0 (clean-clone CI run at 823adf0) |
+| the lower set NMOS of the B-C branch of ys_th23w2_1 (XNS3) at a third (0.245 um) | th23w2_set_branch_narrow.patch | spec:contention_th23w2_1 | not caught since the keeper loop's sizes: the set through B and C takes 0.642 ns at sf against 0.225 ns without the fault (clean-clone CI run at 823adf0), within the 1.0 ns row; listed in signoff/pending |
 | the pair PMOS that pulls Z up in ys_th22d_1 (XPZ) at about a third of its drive, drawn 0.15/0.20 um because 0.10 um is under the kit's least width | th22d_pair_pmos_weak.patch | spec:contention_delay_th22d_1 | contention.ys_th22d_1_worst_ns = 1.030, against 0.621 without the fault (CI run at 35e8310) |
 
 In local runs of the benches on copies of the working tree before commit 7d31055 (its hysteresis bench then took 5 ps steps), at the sizes that ys_th23w2_1 had before the keeper loop, each with a patch and built and extracted the same way, the first fault left both resets at fs unfinished after 5 ns, and the second left the set through B and C at sf at 16 mV on Z after 5 ns. The second fault therefore fails the pass row before the delay row, where the random draw, whose width was set in the extracted netlist, saw a set of 1098 ps. The third is caught by 30 ps. Drawn at 0.15/0.20 um the device is weaker than the 0.30 um one by its W/L, but not as weak as the 0.10 um device of the draw, which took 3.94 ns at ss, 1.08 V, -40 C. The hysteresis bench does not catch it: in the local run its slowest set at slow_1p08V_125C was 1.21 ns (-40 C) and 1.52 ns (125 C), inside the 3 ns window.
@@ -301,7 +305,7 @@ The loop marks the non-dominated points over the kit delay and energy ratios at 
 | ys_th23_1 | ys_th23_s09 | 0.15/0.63, 0.15/0.13 | 1.50 | 0.74/1.12 | 0.983, 0.999 | 0.797, 0.788 | 10.13, 10.98 | 0.338 |
 | ys_th23w2_1 | ys_th23w2_s10 | 0.15/0.63, 0.15/0.13 | 1.90 | 0.74/1.12 | 1.018, 1.027 | 0.946, 0.936 | 9.99, 10.58 | 0.263 |
 
-ys_th22_1 and ys_th23_1 meet every row that the loop judges. No point of ys_th23w2_1 meets its kit delay row. Its 5 fF cycle sets the ratio (252.8 against 248.3 ps at tt), so the loop tried no wider inverter, and the chosen point misses by 1.8 % at tt and 2.7 % at ss. The miss stays in signoff/pending. At L = 0.13 um, keepers of 0.39 um and wider (TH22) and of 0.24 um and wider (TH23 and TH23w2) do not reset at tt, and the next ones, down to 0.29 um for TH22 and to 0.15/0.23 um for the other two, do not reset at fs. A longer keeper speeds the reset and lowers Y's critical charge with Z = 1, so the floor of 8.8 fC stops TH22's first axis at 0.15/0.43 um (8.97 fC). A wider stack and a narrower keeper PMOS then bring the delay down while the charge on Y stays over 9.4 fC.
+The loop's run counted only the DATA-NULL cycles in which every input rises, as the kit bench then did. ys_th23w2_1 has since left its point ys_th23w2_s10 for the cycle of A alone (see Kit comparison), so its figures are those of the kit table, not of this one. ys_th22_1 and ys_th23_1 meet every row that the loop judges. No point of ys_th23w2_1 meets its kit delay row. Its 5 fF cycle sets the ratio (252.8 against 248.3 ps at tt), so the loop tried no wider inverter, and the chosen point misses by 1.8 % at tt and 2.7 % at ss. The miss stays in signoff/pending. At L = 0.13 um, keepers of 0.39 um and wider (TH22) and of 0.24 um and wider (TH23 and TH23w2) do not reset at tt, and the next ones, down to 0.29 um for TH22 and to 0.15/0.23 um for the other two, do not reset at fs. A longer keeper speeds the reset and lowers Y's critical charge with Z = 1, so the floor of 8.8 fC stops TH22's first axis at 0.15/0.43 um (8.97 fC). A wider stack and a narrower keeper PMOS then bring the delay down while the charge on Y stays over 9.4 fC.
 
 `make keeper-check` runs the loop on two points of ys_th22_1 (ys_th22_k21 and ys_th22_k24, keepers of 0.15/0.13 and 0.15/0.43 um at the library's other sizes) from the placements stored in tech/placement, and writes build/keeper_check/pareto.csv. The stored placements are the loop's own (`generated_by` says so) and must be placed again when ys_th22_1's entry changes. signoff runs it as the fault keeper_reads_prelayout, in a clean copy, where it must pass, and with tests/faults/keeper_reads_prelayout.patch, which points the decks at the pre-layout schematic, where it must fail with the digest line.
 
@@ -324,20 +328,20 @@ Reading Z at half the supply decides the runs close to the critical charge, wher
 
 `make upset` (outside CI) extracts the library with `signoff extract` and runs `yardsizer upset`, the same searches at both corners with the header that the keeper loop writes, and adds the node spacing: the least distance between the diffusion of one storage node and that of the other, measured on the final GDS by yardsizer/layout/spacing.py with klayout.db. It extracts the devices and nets with LayoutToNetlist, takes Z and Z_N by their Metal1 labels and Y as the input of the inverter that drives Z, and measures between the nets' diffusion outside the gates. It writes build/upset/upset.csv and doc/upset.md, with a table of every node and hold state.
 
-`yardsizer upset --workers 6 --docs` on main at 9a4a260 wrote doc/upset.md. Its searches took 107 s at typ_1p20V_25C and 128 s at slow_1p08V_125C with six runs at once. Its figures at typ_1p20V_25C equal those that `signoff sim signoff/yardsizer.toml upset --corner typ_1p20V_25C` printed from the same netlists (at ce590d0, whose searches were the same) to every printed digit:
+`yardsizer upset --workers 4 --docs` on main at 823adf0 wrote doc/upset.md, with the characteriser's changes of the next commit in the tree, which the searches do not read. Its searches took 192 s at typ_1p20V_25C and 207 s at slow_1p08V_125C with four runs at once, beside other runs. Its figures at typ_1p20V_25C equal those that the upset bench printed from the same netlists to every printed digit: for ys_th23w2_1 in the clean-clone CI run at 823adf0, and for the other cells in `signoff sim signoff/yardsizer.toml upset --corner typ_1p20V_25C` at ce590d0, whose searches were the same:
 
 | cell | nodes | spacing (um) | least Qc tt (fC) | least Qc ss (fC) | worst disagreement tt, ss (%) | least Qc at tt on |
 |---|---|---|---|---|---|---|
 | ys_th22_1 | Y, Z | 0.820 | 9.79 | 7.61 | 0.23, 0.24 | Y at 1, A low, B high |
-| ys_th23w2_1 | Y, Z | 0.920 | 9.95 | 8.14 | 0.17, 0.27 | Y at 0, A and C low, B high |
+| ys_th23w2_1 | Y, Z | 0.820 | 9.83 | 7.73 | 0.23, 0.33 | Y at 0, A and C low, B high |
 | ys_th23_1 | Y, Z | 0.920 | 10.08 | 8.19 | 0.21, 0.27 | Y at 0, A high, B and C low |
 | ys_th33_1 | Y, Z | 0.895 | 8.41 | 6.61 | 0.30, 0.21 | Y at 0, A and B high, C low |
 | ys_thand0_1 | Y, Z | 1.480 | 10.14 | 8.02 | 0.25, 0.24 | Y at 0, A high, B, C and D low |
 | ys_th22d_1 | Z, Z_N | 0.640 | 16.58 | 13.64 | 0.28, 0.26 | Z at 1, A low, B high |
 
-In the clean-clone CI run at fd88ad4 the bench printed the same figures at both corners. Its searches took 535 s at typ_1p20V_25C and 566 s at slow_1p08V_125C there, beside signoff's logic and arcs checks on two cores, and the signoff step took 1006 s, against 505 s before the bench (CI run at 0e538f4).
+In the clean-clone CI run at fd88ad4 the bench printed the same figures at both corners for every cell but ys_th23w2_1, which had other sizes then. Its searches took 535 s at typ_1p20V_25C and 566 s at slow_1p08V_125C there, beside signoff's logic and arcs checks on two cores, and the signoff step took 1006 s, against 505 s before the bench (CI run at 0e538f4).
 
-Every search found its charge inside both brackets, and the two bisections agree within 0.30 % everywhere. The critical charge of Z is 36 to 68 fC at tt on the semi-static cells, where the output inverter restores it, so Y sets each cell's figure. ys_th33_1 misses the 8.8 fC floor at tt: its keeper NMOS (0.15/0.58 um) alone holds Y at 0 with Z = 1, and TH33 is outside the keeper loop. The miss stays in signoff/pending. The floor is the locked row's at tt alone, and every cell is under it at ss, 125 C.
+Every search found its charge inside both brackets, and the two bisections agree within 0.34 % everywhere. The critical charge of Z is 36 to 68 fC at tt on the semi-static cells, where the output inverter restores it, so Y sets each cell's figure. ys_th33_1 misses the 8.8 fC floor at tt: its keeper NMOS (0.15/0.58 um) alone holds Y at 0 with Z = 1, and TH33 is outside the keeper loop. The miss stays in signoff/pending. The floor is the locked row's at tt alone, and every cell is under it at ss, 125 C.
 
 tests/test_upset.py holds the bisection on a synthetic threshold, a top that never upsets and a bottom that already does (each a listed miss, with no figure), an ngspice error that stops the search at its first run, the least charge and the worst disagreement picked from unequal values in both orders, the way into each hold state and the deck. tests/test_upset_study.py holds the locked rows and the report, and tests/test_spacing.py the distance on drawn shapes, bad GDS files and every built cell. tests/test_upset_second_opinions.py runs the bench's deck once at 10 fC on each node and level of ys_th22_1 and compares the charge integrated from the sense source with the nominal one (within 1 %, and the node must move away from its rail), and writes a deck of its own for Z of ys_th22_1 at 1 with A high: single-input edges, a behavioural current source, and Z read at half the supply. It must hold 3 % under the bench's critical charge and upset 3 % over it. tests/test_spacing.py measures ys_th22_1's spacing a second time with Region.separation_check on the diffusion under the labelled and unlabelled Metal1, and the two agree within 1 nm.
 

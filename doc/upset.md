@@ -1,6 +1,6 @@
 # Upset study
 
-Written by `yardsizer upset`, main at 9a4a260, on the netlists that `signoff extract` writes; the searches took 3.9 min with 6 ngspice runs at once. A double-exponential current (5 ps rise, 50 ps fall) is injected into each storage node of each cell in every hold state: Y and Z of the semi-static cells, Z and Z_N of the differential ones. It is drawn out of a node at 1 and pushed into a node at 0, and each output carries 5 fF. Each hold is reached from every input low by one edge of the hold's inputs (state 0), or by a set with every input high and then the hold's inputs (state 1), the edges 0.5 ns apart and the pulse 0.5 ns after the last, when Z must lie within 2 % of the supply of its rail. An upset is Z on the wrong side of half the supply 2 ns after the pulse, in a transient with a 5 ps largest step. Every node and hold state of a cell runs in one deck, an instance each.
+Written by `yardsizer upset`, main at 823adf0 with changes not yet committed, on the netlists that `signoff extract` writes; the searches took 6.7 min with 4 ngspice runs at once. A double-exponential current (5 ps rise, 50 ps fall) is injected into each storage node of each cell in every hold state: Y and Z of the semi-static cells, Z and Z_N of the differential ones. It is drawn out of a node at 1 and pushed into a node at 0, and each output carries 5 fF. Each hold is reached from every input low by one edge of the hold's inputs (state 0), or by a set with every input high and then the hold's inputs (state 1), the edges 0.5 ns apart and the pulse 0.5 ns after the last, when Z must lie within 2 % of the supply of its rail. An upset is Z on the wrong side of half the supply 2 ns after the pulse, in a transient with a 5 ps largest step. Every node and hold state of a cell runs in one deck, an instance each.
 
 The first bisection starts from 1 to 1000 fC and the second from 0.5 to 300 fC. Both ends of each bracket are simulated first, and a top that does not upset or a bottom that does is a miss with no figure. Each search stops when its ends are within 0.5 % of each other and gives their geometric mean. The critical charge of a node is the lesser of the two, the disagreement is the greater over the lesser, and each cell's figures are the least critical charge and the worst disagreement over its nodes and hold states. The locked rows are read from signoff/yardsizer.limits.toml; the critical-charge row is judged at typ_1p20V_25C alone, as it says, and the other corner's charge is shown beside it.
 
@@ -11,7 +11,7 @@ The node spacing is the least distance between the diffusion of one storage node
 | cell | nodes | spacing um | least Qc typ_1p20V_25C fC | worst apart typ_1p20V_25C % | least Qc slow_1p08V_125C fC | worst apart slow_1p08V_125C % | locked rows |
 |---|---|---|---|---|---|---|---|
 | ys_th22_1 | Y, Z | 0.820 | 9.794 | 0.232 | 7.605 | 0.235 | all 3 met |
-| ys_th23w2_1 | Y, Z | 0.920 | 9.95 | 0.166 | 8.136 | 0.273 | all 3 met |
+| ys_th23w2_1 | Y, Z | 0.820 | 9.827 | 0.228 | 7.734 | 0.332 | all 3 met |
 | ys_th22d_1 | Z, Z_N | 0.640 | 16.58 | 0.278 | 13.64 | 0.263 | all 3 met |
 | ys_th23_1 | Y, Z | 0.920 | 10.08 | 0.208 | 8.191 | 0.271 | all 3 met |
 | ys_th33_1 | Y, Z | 0.895 | 8.415 | 0.296 | 6.609 | 0.21 | missed: qcrit_th33_1: 8.415 against min 8.8 |
@@ -19,7 +19,7 @@ The node spacing is the least distance between the diffusion of one storage node
 
 ## Every node and hold state at typ_1p20V_25C
 
-The searches at this corner took 107 s.
+The searches at this corner took 192 s.
 
 | cell | node | node at | state | inputs | first fC | second fC | apart % | Qc fC |
 |---|---|---|---|---|---|---|---|---|
@@ -31,14 +31,14 @@ The searches at this corner took 107 s.
 | ys_th22_1 | Z | 1 | 1 | A0 B1 | 54.5221 | 54.4231 | 0.1818 | 54.4231 |
 | ys_th22_1 | Z | 0 | 0 | A1 B0 | 67.6585 | 67.7236 | 0.0962 | 67.6585 |
 | ys_th22_1 | Z | 1 | 1 | A1 B0 | 54.8911 | 54.7642 | 0.2318 | 54.7642 |
-| ys_th23w2_1 | Y | 1 | 0 | A0 B0 C1 | 10.4776 | 10.4602 | 0.1664 | 10.4602 |
-| ys_th23w2_1 | Y | 0 | 1 | A0 B0 C1 | 10.2677 | 10.266 | 0.01665 | 10.266 |
-| ys_th23w2_1 | Y | 1 | 0 | A0 B1 C0 | 11.9507 | 11.9639 | 0.1104 | 11.9507 |
-| ys_th23w2_1 | Y | 0 | 1 | A0 B1 C0 | 9.96073 | 9.95032 | 0.1046 | 9.95032 |
-| ys_th23w2_1 | Z | 0 | 0 | A0 B0 C1 | 50.1131 | 50.1781 | 0.1297 | 50.1131 |
-| ys_th23w2_1 | Z | 1 | 1 | A0 B0 C1 | 39.7079 | 39.6986 | 0.02346 | 39.6986 |
-| ys_th23w2_1 | Z | 0 | 0 | A0 B1 C0 | 51.3104 | 51.2873 | 0.04501 | 51.2873 |
-| ys_th23w2_1 | Z | 1 | 1 | A0 B1 C0 | 39.5742 | 39.5748 | 0.001489 | 39.5742 |
+| ys_th23w2_1 | Y | 1 | 0 | A0 B0 C1 | 12.5285 | 12.5377 | 0.07351 | 12.5285 |
+| ys_th23w2_1 | Y | 0 | 1 | A0 B0 C1 | 11.0214 | 10.9963 | 0.2284 | 10.9963 |
+| ys_th23w2_1 | Y | 1 | 0 | A0 B1 C0 | 10.728 | 10.7249 | 0.02856 | 10.7249 |
+| ys_th23w2_1 | Y | 0 | 1 | A0 B1 C0 | 9.82724 | 9.82678 | 0.004746 | 9.82678 |
+| ys_th23w2_1 | Z | 0 | 0 | A0 B0 C1 | 44.9859 | 44.9817 | 0.009282 | 44.9817 |
+| ys_th23w2_1 | Z | 1 | 1 | A0 B0 C1 | 37.6218 | 37.6456 | 0.0633 | 37.6218 |
+| ys_th23w2_1 | Z | 0 | 0 | A0 B1 C0 | 44.2336 | 44.2847 | 0.1155 | 44.2336 |
+| ys_th23w2_1 | Z | 1 | 1 | A0 B1 C0 | 37.7489 | 37.7634 | 0.03834 | 37.7489 |
 | ys_th22d_1 | Z | 0 | 0 | A0 B1 | 20.0223 | 20.0308 | 0.04231 | 20.0223 |
 | ys_th22d_1 | Z | 1 | 1 | A0 B1 | 16.5761 | 16.6076 | 0.1899 | 16.5761 |
 | ys_th22d_1 | Z | 0 | 0 | A1 B0 | 21.4919 | 21.5227 | 0.1433 | 21.4919 |
@@ -116,7 +116,7 @@ No search missed its bracket.
 
 ## Every node and hold state at slow_1p08V_125C
 
-The searches at this corner took 128 s.
+The searches at this corner took 207 s.
 
 | cell | node | node at | state | inputs | first fC | second fC | apart % | Qc fC |
 |---|---|---|---|---|---|---|---|---|
@@ -128,14 +128,14 @@ The searches at this corner took 128 s.
 | ys_th22_1 | Z | 1 | 1 | A0 B1 | 42.6225 | 42.5225 | 0.2352 | 42.5225 |
 | ys_th22_1 | Z | 0 | 0 | A1 B0 | 52.0073 | 51.9321 | 0.1449 | 51.9321 |
 | ys_th22_1 | Z | 1 | 1 | A1 B0 | 42.911 | 42.9228 | 0.02757 | 42.911 |
-| ys_th23w2_1 | Y | 1 | 0 | A0 B0 C1 | 8.27417 | 8.27566 | 0.01793 | 8.27417 |
-| ys_th23w2_1 | Y | 0 | 1 | A0 B0 C1 | 8.44333 | 8.45859 | 0.1808 | 8.44333 |
-| ys_th23w2_1 | Y | 1 | 0 | A0 B1 C0 | 9.53341 | 9.55438 | 0.22 | 9.53341 |
-| ys_th23w2_1 | Y | 0 | 1 | A0 B1 C0 | 8.1358 | 8.14742 | 0.1427 | 8.1358 |
-| ys_th23w2_1 | Z | 0 | 0 | A0 B0 C1 | 39.3081 | 39.3283 | 0.05139 | 39.3081 |
-| ys_th23w2_1 | Z | 1 | 1 | A0 B0 C1 | 31.8906 | 31.9021 | 0.03608 | 31.8906 |
-| ys_th23w2_1 | Z | 0 | 0 | A0 B1 C0 | 41.0701 | 40.9581 | 0.2733 | 40.9581 |
-| ys_th23w2_1 | Z | 1 | 1 | A0 B1 C0 | 31.5695 | 31.506 | 0.2017 | 31.506 |
+| ys_th23w2_1 | Y | 1 | 0 | A0 B0 C1 | 9.86044 | 9.85752 | 0.02969 | 9.85752 |
+| ys_th23w2_1 | Y | 0 | 1 | A0 B0 C1 | 8.67426 | 8.64557 | 0.3318 | 8.64557 |
+| ys_th23w2_1 | Y | 1 | 0 | A0 B1 C0 | 8.4149 | 8.40592 | 0.1068 | 8.40592 |
+| ys_th23w2_1 | Y | 0 | 1 | A0 B1 C0 | 7.73442 | 7.75025 | 0.2046 | 7.73442 |
+| ys_th23w2_1 | Z | 0 | 0 | A0 B0 C1 | 34.9312 | 34.9267 | 0.01268 | 34.9267 |
+| ys_th23w2_1 | Z | 1 | 1 | A0 B0 C1 | 29.6098 | 29.598 | 0.0399 | 29.598 |
+| ys_th23w2_1 | Z | 0 | 0 | A0 B1 C0 | 34.2313 | 34.2783 | 0.1371 | 34.2313 |
+| ys_th23w2_1 | Z | 1 | 1 | A0 B1 C0 | 30.2151 | 30.2523 | 0.1229 | 30.2151 |
 | ys_th22d_1 | Z | 0 | 0 | A0 B1 | 15.3906 | 15.4081 | 0.1138 | 15.3906 |
 | ys_th22d_1 | Z | 1 | 1 | A0 B1 | 13.6769 | 13.641 | 0.263 | 13.641 |
 | ys_th22d_1 | Z | 0 | 0 | A1 B0 | 16.5761 | 16.6076 | 0.1899 | 16.5761 |
