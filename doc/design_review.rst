@@ -80,8 +80,8 @@ Cells, flow and studies
      - With 1 ps steps over 81 arc side states, characterisation takes 40 to
        75 min on 2 cores, and CI would need 84 min.
      - high
-     - The slowest side state of each arc is found once per corner at the
-       middle grid point, and the grid runs in that state only. The time step
+     - Each grid point runs every side state of every arc in one transient,
+       and each entry takes the slowest state at its own point. The time step
        follows the input slew.
      - Step times printed by .ci/run.
      - covered: the characterise step of CI (four cells, two corners, 25
@@ -622,3 +622,8 @@ Faults found in the built library
        went unseen.
      - Every cycle that sets the cell counts.
      - tests/test_kit_bench.py; kit_energy_th23w2_1, listed
+   * - L2
+     - Side states were chosen at the middle grid point only: ys_th23_1's B
+       rise at ss, 2.5074 ns and 1 fF lay 7.8 % under its slower state.
+     - Every point takes its own slowest state.
+     - tests/test_side_states.py

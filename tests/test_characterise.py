@@ -107,6 +107,37 @@ def test_each_measured_edge_switches_from_its_side_state(name):
     assert measured == [(arc.pin, arc.edge, index) for arc in cell.arcs for index in range(len(arc.sides))]
 
 
+def side_edges(cell, delays):
+    """Measured edges of every arc in every side state; the arc's states take delays (ns) in order, Z's alone."""
+    edges = []
+    for arc in cell.arcs:
+        for side in range(len(arc.sides)):
+            delay = delays.get((arc.pin, arc.edge), [0.1] * len(arc.sides))[side]
+            edges.append(measure.Edge(arc.pin, arc.edge, side, timing={"Z": (delay, 0.05 + side)}))
+    return edges
+
+
+@pytest.mark.parametrize("delays, side", [([0.30, 0.31], 1), ([0.31, 0.30], 0)])
+def test_each_arc_keeps_its_slowest_side_state_at_the_point(delays, side):
+    cell = cell_logic("ys_th23_1")
+    kept, picks = run.slowest_sides(cell.arcs, side_edges(cell, {("B", "rise"): delays}), "point")
+    assert [(edge.pin, edge.edge) for edge in kept] == [(arc.pin, arc.edge) for arc in cell.arcs]
+    chosen = next(edge for edge in kept if (edge.pin, edge.edge) == ("B", "rise"))
+    # the slope goes with the delay of the same state
+    assert chosen.side == side and chosen.timing["Z"] == (delays[side], 0.05 + side)
+    assert picks["B", "rise"] == delays
+
+
+@pytest.mark.parametrize("cut", [0, 1])
+def test_a_missing_side_state_fails(cut):
+    cell = cell_logic("ys_th23_1")
+    edges = side_edges(cell, {})
+    states = [index for index, edge in enumerate(edges) if (edge.pin, edge.edge) == ("B", "rise")]
+    del edges[states[cut]]
+    with pytest.raises(ngspice.FigureError, match="1 edges of B rise, for 2 side states"):
+        run.slowest_sides(cell.arcs, edges, "point")
+
+
 def test_side_states_are_the_reference_models():
     cell = cell_logic("ys_th23w2_1")
     arc = next(arc for arc in cell.arcs if (arc.pin, arc.edge) == ("A", "rise"))
@@ -345,3 +376,14 @@ def test_the_deck_wires_the_cell_by_its_netlists_port_order():
 def test_a_netlist_without_the_cells_ports_fails(netlist):
     with pytest.raises(ngspice.RunError):
         deck.header("x", TYPICAL, netlist, "ys_th22_1", cell_logic("ys_th22_1"))
+
+
+def test_the_side_choices_count_the_points_of_each_state():
+    from types import SimpleNamespace
+
+    from yardsizer import cli
+    result = SimpleNamespace(
+        chosen={("A", "rise"): {(0, 0): 1, (0, 1): 0, (1, 0): 1}, ("A", "fall"): {(0, 0): 0, (0, 1): 0, (1, 0): 0}},
+        picks={("A", "rise"): {(0, 0): [0.1, 0.2], (0, 1): [0.2, 0.1], (1, 0): [0.1, 0.3]},
+               ("A", "fall"): {(0, 0): [0.1], (0, 1): [0.1], (1, 0): [0.1]}})
+    assert cli.side_choices(result) == "A rise: side 1 at 1, side 2 at 2"

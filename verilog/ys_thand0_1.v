@@ -42,9 +42,9 @@ module ys_thand0_1 (A, B, C, D, Z);
 
   // DELAYS: the middle entries of the typical Liberty (typ_1p20V_25C): input slew 0.3294 ns, load 0.0648 pF
   specify
-    (A => Z) = (0.474, 0.585);
-    (B => Z) = (0.488, 0.602);
-    (C => Z) = (0.494, 0.610);
+    (A => Z) = (0.474, 0.584);
+    (B => Z) = (0.488, 0.601);
+    (C => Z) = (0.494, 0.609);
     (D => Z) = (0.477, 0.609);
   endspecify
 endmodule

@@ -368,10 +368,20 @@ def characterise(workers, out):
         write(path, text)
         print(f"wrote {shown(path)}", flush=True)
     for result in results:
-        choices = ", ".join(f"{pin} {edge}: side {index + 1} of {len(result.picks[pin, edge])}"
-                            for (pin, edge), index in result.chosen.items() if len(result.picks[pin, edge]) > 1)
-        if choices:
+        if choices := side_choices(result):
             print(f"{result.name} at {result.corner.name}: slowest side states {choices}")
+
+
+def side_choices(result):
+    """How many grid points each side state was the slowest at, for every arc with more than one."""
+    found = []
+    for (pin, edge), points in result.chosen.items():
+        sides = len(next(iter(result.picks[pin, edge].values())))
+        if sides < 2:
+            continue
+        counts = [sum(index == side for index in points.values()) for side in range(sides)]
+        found.append(f"{pin} {edge}: " + ", ".join(f"side {side + 1} at {count}" for side, count in enumerate(counts)))
+    return "; ".join(found)
 
 
 def report_block(out, table_path):

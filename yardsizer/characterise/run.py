@@ -40,9 +40,9 @@ class Result:
     corner: deck.Corner
     grid: kit.Grid
     netlist: Path
-    chosen: dict = field(default_factory=dict)      # (pin, edge) -> side index
-    picks: dict = field(default_factory=dict)       # (pin, edge) -> delays (ns) of its sides at the middle point
-    edges: dict = field(default_factory=dict)       # (slew index, load index) -> [measure.Edge]
+    chosen: dict = field(default_factory=dict)      # (pin, edge) -> {(slew index, load index): side index}
+    picks: dict = field(default_factory=dict)       # (pin, edge) -> {(slew index, load index): delays (ns) of its sides}
+    edges: dict = field(default_factory=dict)       # (slew index, load index) -> [measure.Edge], one an arc
     leakage: dict = field(default_factory=dict)     # (vector levels, state) -> pW
 
 
@@ -75,35 +75,40 @@ def missed_only(problem):
     return head.startswith("ngspice exited with 0 ") and bool(lines) and all(MISSED.match(line) for line in lines)
 
 
-def pick(result, folder):
-    """The slowest side state of every arc, at the grid's middle point, by its largest output delay."""
-    arcs = result.logic.arcs
-    steps = result.logic.sequence({(arc.pin, arc.edge): range(len(arc.sides)) for arc in arcs})
-    row, column = result.grid.middle()
-    edges = transient_edges(result, result.grid.slews[row], result.grid.loads[column], steps, folder)
-    for arc in arcs:
-        delays = [max(delay for delay, _ in edge.timing.values())
-                  for edge in edges if (edge.pin, edge.edge) == (arc.pin, arc.edge)]
-        if len(delays) != len(arc.sides):
-            raise ngspice.FigureError(f"{folder}: {len(delays)} edges of {arc.pin} {arc.edge}, "
-                                      f"for {len(arc.sides)} side states")
-        result.picks[arc.pin, arc.edge] = delays
-        result.chosen[arc.pin, arc.edge] = measure.slowest(delays)
-
-
 def leak(result, folder):
     text, visited, names = deck.leakage(result.name, result.logic, result.corner, result.netlist)
     output = ngspice.run(text, folder)
     result.leakage = measure.read_leakage(output, names, visited, result.logic, result.corner.vdd)
 
 
+def slowest_sides(arcs, edges, where):
+    """Each arc's edge in its slowest side state, by its largest output delay, and the delays of every state."""
+    kept, picks = [], {}
+    for arc in arcs:
+        found = [edge for edge in edges if (edge.pin, edge.edge) == (arc.pin, arc.edge)]
+        if [edge.side for edge in found] != list(range(len(arc.sides))):
+            raise ngspice.FigureError(f"{where}: {len(found)} edges of {arc.pin} {arc.edge}, "
+                                      f"for {len(arc.sides)} side states")
+        delays = [max(delay for delay, _ in edge.timing.values()) for edge in found]
+        kept.append(found[measure.slowest(delays)])
+        picks[arc.pin, arc.edge] = delays
+    return kept, picks
+
+
 def grid_point(result, row, column, folder):
-    steps = result.logic.sequence({key: [index] for key, index in result.chosen.items()})
-    result.edges[row, column] = transient_edges(result, result.grid.slews[row], result.grid.loads[column], steps, folder)
+    """Every side state of every arc at one grid point; each table entry is that of the slowest state there."""
+    arcs = result.logic.arcs
+    steps = result.logic.sequence({(arc.pin, arc.edge): range(len(arc.sides)) for arc in arcs})
+    edges = transient_edges(result, result.grid.slews[row], result.grid.loads[column], steps, folder)
+    kept, picks = slowest_sides(arcs, edges, folder)
+    for key, delays in picks.items():
+        result.picks.setdefault(key, {})[row, column] = delays
+        result.chosen.setdefault(key, {})[row, column] = measure.slowest(delays)
+    result.edges[row, column] = kept
 
 
 def characterise(names, table, corner_list, runs=RUNS, workers=WORKERS, extracted=EXTRACTED, say=print):
-    """Every named cell at every corner: side-state picks and leakage first, then the grid, workers runs at once."""
+    """Every named cell at every corner: leakage first, then the grid, workers runs at once."""
     start = time.monotonic()
     grids = {corner.name: kit.grid(corner.name) for corner in corner_list}
     results = []
@@ -117,11 +122,10 @@ def characterise(names, table, corner_list, runs=RUNS, workers=WORKERS, extracte
         return Path(runs) / result.corner.name / result.name / what
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        first = [pool.submit(pick, result, folder(result, "pick")) for result in results]
-        first += [pool.submit(leak, result, folder(result, "leakage")) for result in results]
+        first = [pool.submit(leak, result, folder(result, "leakage")) for result in results]
         for job in first:
             job.result()
-        say(f"side states and leakage: {len(first)} runs, {time.monotonic() - start:.1f} s")
+        say(f"leakage: {len(first)} runs, {time.monotonic() - start:.1f} s")
         jobs = [pool.submit(grid_point, result, row, column, folder(result, f"s{row}_l{column}"))
                 for result in results
                 for row in range(len(result.grid.slews)) for column in range(len(result.grid.loads))]

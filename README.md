@@ -113,11 +113,11 @@ The semi-static gates have ys_th22_1's sizes (keeper NMOS 0.30/0.58 um, reset PM
 | thresholds | read from the kit's Liberty: delays at 50 %, slews from 20 to 80 %, slew derate 1 |
 | input | a straight ramp from rail to rail, 1/0.6 of the slew long; a complement input (ys_th22d_1) moves with its true rail, the other way |
 | time step | at most 5 ps for slews up to 0.1 ns and 10 ps above; gear integration, reltol 1e-4, abstol 1e-14 A |
-| side states | each arc's slowest side state, over those that the reference model lists, by its largest output delay at the middle grid point (0.3294 ns, 0.0648 pF), once a corner; the 25 grid points then run in that state only. Only ys_th23w2_1's A rise has a choice (B C = 00, 01 or 10), and 00 is the slowest at both corners |
-| sequence | one transient a grid point, with single-input edges that the reference model plans: into each arc's side state, then the arc's edge. Each edge has a window of its ramp and 2 ns plus 30 ns a pF of load (0.5 ns where no output moves). At the end of every window every output must lie within 2 % of the supply of the rail that the reference gives; if not, the run is made again with windows twice as long, three tries in all, and then the characterisation fails |
+| side states | every side state that the reference model lists for each arc, at every grid point. The tables carry no `when`, so each entry, delay and slew alike, is that of the edge of the slowest state at its own point, by its largest output delay. ys_th23w2_1's A rise has three side states (B C = 00, 01 or 10), each input of ys_th23_1 rises into two, and those of ys_thand0_1 into two to four; every fall has one |
+| sequence | one transient a grid point, with single-input edges that the reference model plans: into each side state of each arc, then the arc's edge. Each edge has a window of its ramp and 2 ns plus 30 ns a pF of load (0.5 ns where no output moves). At the end of every window every output must lie within 2 % of the supply of the rail that the reference gives; if not, the run is made again with windows twice as long, three tries in all, and then the characterisation fails |
 | delay and slew | from the measured edges, by ngspice `meas` |
 | internal power | the energy from VDD over the edge's window, less the leakage of the state it ends in and less C VDD dV for each output that rises, where dV is the swing that its load really made; written under the first output, rise and fall by that output's edge |
-| pin capacitance | charge from the pin's own source over its swing, the mean over the pin's edges at the middle grid point |
+| pin capacitance | charge from the pin's own source over its swing, the mean over the pin's edges in the slowest side states at the middle grid point |
 | leakage | a walk through every state that the cell can hold, each held for 100 us, the mean power from every source (VDD and each high input) over the last 25 us. Nodes between off devices settle over microseconds: in a probe of VDD's power at typ_1p20V_25C, not kept in the tree, ys_th22_1 with A low and B high gave 2072 pW after a 20 ns hold and 193.6 pW after 20 and 100 us |
 
 An empty or garbled ngspice log, a measure with no value, an ngspice error or an output that did not settle fails the command. Each state-holding cell has one statetable on an internal node IQ, with a row for every input vector (H for a set, L for a reset, N to hold, and X where both networks of ys_th22d_1 would be on); Z has `function : "IQ"` and Z_N has `state_function : "!IQ"`, because signoff does not read `inverted_output`. Tables hold delay and slew, and rise and fall internal power for each input pin, with pin capacitance and leakage for each state. ys_tap_1, ys_fill_1 and ys_fill_2 appear with their area, `dont_touch` and `dont_use`, and the fill cells with `is_filler_cell`, as the kit's fill cells do. The Verilog models' `specify` delays are the middle entries (0.3294 ns, 0.0648 pF) of the typical corner's delay tables; `yardsizer build` reads them from lib/ys_typ_1p20V_25C.lib and says so for any cell with logic that the file does not hold yet.
@@ -149,10 +149,10 @@ The Verilog delays, in ns at 0.3294 ns and 0.0648 pF at typ_1p20V_25C, rise then
 |---|---|
 | ys_inv_1 | A to Y 0.332, 0.301 |
 | ys_th22_1 | A to Z 0.350, 0.284; B to Z 0.369, 0.301 |
-| ys_th23w2_1 | A to Z 0.404, 0.387; B to Z 0.425, 0.397; C to Z 0.444, 0.407 |
+| ys_th23w2_1 | A to Z 0.405, 0.485; B to Z 0.431, 0.441; C to Z 0.440, 0.432 |
 | ys_th23_1 | A to Z 0.440, 0.424; B to Z 0.454, 0.447; C to Z 0.464, 0.458 |
 | ys_th33_1 | A to Z 0.495, 0.468; B to Z 0.519, 0.495; C to Z 0.528, 0.503 |
-| ys_thand0_1 | A to Z 0.474, 0.585; B to Z 0.488, 0.602; C to Z 0.494, 0.610; D to Z 0.477, 0.609 |
+| ys_thand0_1 | A to Z 0.474, 0.584; B to Z 0.488, 0.601; C to Z 0.494, 0.609; D to Z 0.477, 0.609 |
 | ys_th22d_1 | A to Z 1.368, 0.376; B to Z 1.383, 0.387; Z_N alike (1.371, 0.379 from A); the complements give the same figures, with the sense turned |
 
 ys_th22d_1's Z and Z_N rise slowly: a network pulls one output low through 1.00 um NMOS, and the other rises only through its 0.30 um cross-coupled PMOS, so a rise takes 3.6 times as long as a fall at the middle point and 9.1 ns into 0.3 pF at slow_1p08V_125C with a 0.6408 ns input slew. The tables say so as measured; no sizing was changed here.
