@@ -120,6 +120,8 @@ The semi-static gates have ys_th22_1's sizes (keeper NMOS 0.30/0.58 um, reset PM
 | pin capacitance | charge from the pin's own source over its swing, the mean over the pin's edges in the slowest side states at the middle grid point |
 | leakage | a walk through every state that the cell can hold, each held for 100 us, the mean power from every source (VDD and each high input) over the last 25 us. Nodes between off devices settle over microseconds: in a probe of VDD's power at typ_1p20V_25C, not kept in the tree, ys_th22_1 with A low and B high gave 2072 pW after a 20 ns hold and 193.6 pW after 20 and 100 us |
 
+Each output of ys_th22d_1 carries the grid's load. A rising output waits for the other output to fall, so a heavier load on the other output makes it later than the table.
+
 An empty or garbled ngspice log, a measure with no value, an ngspice error or an output that did not settle fails the command. Each state-holding cell has one statetable on an internal node IQ, with a row for every input vector (H for a set, L for a reset, N to hold, and X where both networks of ys_th22d_1 would be on); Z has `function : "IQ"` and Z_N has `state_function : "!IQ"`, because signoff does not read `inverted_output`. Tables hold delay and slew, and rise and fall internal power for each input pin, with pin capacitance and leakage for each state. ys_tap_1, ys_fill_1 and ys_fill_2 appear with their area, `dont_touch` and `dont_use`, and the fill cells with `is_filler_cell`, as the kit's fill cells do. The Verilog models' `specify` delays are the middle entries (0.3294 ns, 0.0648 pF) of the typical corner's delay tables; `yardsizer build` reads them from lib/ys_typ_1p20V_25C.lib and says so for any cell with logic that the file does not hold yet.
 
 In the clean-clone CI run at commit 3ca4bed, with ys_th23_1, ys_th33_1 and ys_thand0_1 added, the characterise step took 356 s on two workers: 28 side-state and leakage runs in 29.2 s, then 350 grid runs, 350.6 s in all by the command's own clock. signoff passed liberty (103 items), arcs (324) and logic (36) at both corners, and rebuilt found the Liberty that CI had just written equal to the committed one. For the three new cells, against signoff's own ngspice runs, the worst delay or slew error by share was 1.21 % (ys_th23_1, slew of Z falling from B at typ_1p20V_25C, input slew 0.174 ns, load 1 fF, 52.02 against 51.4 ps), the worst in ps 11 ps (0.55 %, ys_th33_1, slew of Z rising from A at slow_1p08V_125C, 0.174 ns, 0.3 pF, 1983 against 1994 ps), pin capacitance lay within 1.03 of signoff's range (ys_th23_1's C at typ_1p20V_25C, 5.139 fF against 3.507 to 5.023 fF), rise plus fall energy within 1.07 (ys_thand0_1 from B at slow_1p08V_125C, 28.31 against 26.49 fJ) and leakage within 1.02 (ys_th23_1 with A and C high and Z high, at typ_1p20V_25C, 225.0 against 227.9 pW). The earlier run below covers the first four cells.
@@ -377,7 +379,7 @@ The completion signals of the first register (the OR of each input's rails) also
 | ko | output | request to the previous stage |
 | VDD, VSS | supply | pins on the Metal5 ring |
 
-The block has no reset, because the library has no resettable gate yet. The Icarus run of tests/test_block.py therefore forces the output stage's request low until both registers hold NULL. It then applies one DATA and one NULL wavefront for every value of a, b and c, and compares every output after each step with the reference model's evaluation of the same netlist (gates.py, cell by cell, until nothing changes).
+The block has no reset, because the library has no resettable gate yet. ki must be held low from power-up until ko is high and every output is low, so that both registers start from NULL. With ki high during power-up the block can come up holding DATA, and its first wavefronts are then wrong. The Icarus run of tests/test_block.py therefore forces the output stage's request low until both registers hold NULL. It then applies one DATA and one NULL wavefront for every value of a, b and c, and compares every output after each step with the reference model's evaluation of the same netlist (gates.py, cell by cell, until nothing changes).
 
 The flow has these settings:
 
