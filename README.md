@@ -124,7 +124,7 @@ Each output of ys_th22d_1 carries the grid's load. A rising output waits for the
 
 An empty or garbled ngspice log, a measure with no value, an ngspice error or an output that did not settle fails the command. Each state-holding cell has one statetable on an internal node IQ, with a row for every input vector (H for a set, L for a reset, N to hold, and X where both networks of ys_th22d_1 would be on); Z has `function : "IQ"` and Z_N has `state_function : "!IQ"`, because signoff does not read `inverted_output`. Tables hold delay and slew, and rise and fall internal power for each input pin, with pin capacitance and leakage for each state. ys_tap_1, ys_fill_1 and ys_fill_2 appear with their area, `dont_touch` and `dont_use`, and the fill cells with `is_filler_cell`, as the kit's fill cells do. The Verilog models' `specify` delays are the middle entries (0.3294 ns, 0.0648 pF) of the typical corner's delay tables; `yardsizer build` reads them from lib/ys_typ_1p20V_25C.lib and says so for any cell with logic that the file does not hold yet.
 
-In the clean-clone CI run at commit 3ca4bed, with ys_th23_1, ys_th33_1 and ys_thand0_1 added, the characterise step took 356 s on two workers: 28 side-state and leakage runs in 29.2 s, then 350 grid runs, 350.6 s in all by the command's own clock. signoff passed liberty (103 items), arcs (324) and logic (36) at both corners, and rebuilt found the Liberty that CI had just written equal to the committed one. For the three new cells, against signoff's own ngspice runs, the worst delay or slew error by share was 1.21 % (ys_th23_1, slew of Z falling from B at typ_1p20V_25C, input slew 0.174 ns, load 1 fF, 52.02 against 51.4 ps), the worst in ps 11 ps (0.55 %, ys_th33_1, slew of Z rising from A at slow_1p08V_125C, 0.174 ns, 0.3 pF, 1983 against 1994 ps), pin capacitance lay within 1.03 of signoff's range (ys_th23_1's C at typ_1p20V_25C, 5.139 fF against 3.507 to 5.023 fF), rise plus fall energy within 1.07 (ys_thand0_1 from B at slow_1p08V_125C, 28.31 against 26.49 fJ) and leakage within 1.02 (ys_th23_1 with A and C high and Z high, at typ_1p20V_25C, 225.0 against 227.9 pW). The earlier run below covers the first four cells.
+In the clean-clone CI run at commit a66abbe, which runs every side state at every grid point, the characterise step took 629 s on two workers: 14 leakage runs, then 350 grid runs, 620.8 s in all by the command's own clock. In the clean-clone CI run at commit 3ca4bed, with ys_th23_1, ys_th33_1 and ys_thand0_1 added, the characterise step took 356 s on two workers: 28 side-state and leakage runs in 29.2 s, then 350 grid runs, 350.6 s in all by the command's own clock. signoff passed liberty (103 items), arcs (324) and logic (36) at both corners, and rebuilt found the Liberty that CI had just written equal to the committed one. For the three new cells, against signoff's own ngspice runs, the worst delay or slew error by share was 1.21 % (ys_th23_1, slew of Z falling from B at typ_1p20V_25C, input slew 0.174 ns, load 1 fF, 52.02 against 51.4 ps), the worst in ps 11 ps (0.55 %, ys_th33_1, slew of Z rising from A at slow_1p08V_125C, 0.174 ns, 0.3 pF, 1983 against 1994 ps), pin capacitance lay within 1.03 of signoff's range (ys_th23_1's C at typ_1p20V_25C, 5.139 fF against 3.507 to 5.023 fF), rise plus fall energy within 1.07 (ys_thand0_1 from B at slow_1p08V_125C, 28.31 against 26.49 fJ) and leakage within 1.02 (ys_th23_1 with A and C high and Z high, at typ_1p20V_25C, 225.0 against 227.9 pW). The earlier run below covers the first four cells.
 
 In the clean-clone CI run at commit 4937f2a, with the first four cells, the characterise step took 165 s on two workers: 16 side-state and leakage runs in 7.6 s, then 200 grid runs, 161.6 s in all by the command's own clock. That is within the quarter of the plan's 14 minutes for the full library that four cells at two corners should take. In the same run signoff passed liberty (70 items), arcs (194) and logic (24) at both corners, and rebuilt found the Liberty that CI had just written equal to the committed one. Against signoff's own ngspice runs:
 
@@ -393,22 +393,22 @@ The flow has these settings:
 | placement | `global_placement`, `detailed_placement`, `filler_placement` with both fill cells |
 | routing | Metal2 to Metal5, `detailed_route` with seed 42 on two threads; a violation left after routing fails the flow |
 
-tapcell's checkerboard at half the row length gives each of the eight rows a tap, and the first and last rows two. Every cell carries its own ties anyway, and the taps are there so that the block uses ys_tap_1.
+tapcell's checkerboard at half the row length gives each of the seven rows a tap, and the first and last rows two. Every cell carries its own ties anyway, and the taps are there so that the block uses ys_tap_1.
 
-`yardsizer block --report` reads the routed DEF for the block's figures, and tests/test_routed_block.py holds them to the totals that OpenROAD printed. In the clean-clone CI run at commit 3ca4bed, where the block step took 13 s in all, and whose cells ys_th23_1 and ys_thand0_1 carry Metal2 trunks, detailed routing ended with no violation:
+`yardsizer block --report` reads the routed DEF for the block's figures, and tests/test_routed_block.py holds them to the totals that OpenROAD printed. In the clean-clone CI run at commit a66abbe, where the block step took 15 s in all, and whose cells ys_th23_1 and ys_thand0_1 carry Metal2 trunks, detailed routing ended with no violation:
 
 | figure | value |
 |---|---|
-| die | 51.36 x 60.48 um |
-| core | 1258.0 um2, 8 rows of 65 sites |
-| instances | 186: 31 with logic, 10 ys_tap_1, 14 ys_fill_1, 131 ys_fill_2 |
-| utilisation | 46.9 % (590.3 um2 of cells, fill left out) |
-| wire length | 843.2 um |
-| flow time | 9.2 s: routing 5.9 s, writing with the GDS merge 3.2 s, every other step under 0.1 s |
+| die | 55.20 x 55.44 um |
+| core | 1236.2 um2, 7 rows of 73 sites |
+| instances | 185: 31 with logic, 9 ys_tap_1, 15 ys_fill_1, 130 ys_fill_2 |
+| utilisation | 46.2 % (570.9 um2 of cells, fill left out) |
+| wire length | 903.6 um |
+| flow time | 11.5 s: routing 7.5 s, writing with the GDS merge 3.9 s, every other step under 0.1 s |
 
 ![routed block](doc/block.png)
 
-doc/block.png was drawn by `make block-picture` (KLayout in batch, flow/picture.py) from the block of that run. Wells, implants and the cells' own rail labels are hidden.
+doc/block.png was drawn by `make block-picture` (KLayout in batch, flow/picture.py) from a local `make block` on the same sources, whose die, instances, utilisation and wire length equal that run's. Wells, implants and the cells' own rail labels are hidden.
 
 ## Layout of the repository
 
