@@ -50,7 +50,7 @@ tech/template.toml holds these numbers. The kit's rule values are read from its 
 | ys_fill_1 | rails, NWell and pSD | none | 0.48 | 2.42 | 0 |
 | ys_fill_2 | rails, NWell and pSD | none | 0.96 | 4.84 | 0 |
 
-ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit 3ca4bed, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th22_1 and ys_th23_1 are the keeper loop's choice (see Keeper sizing loop), and their widths and Metal2 areas come from the build at commit 187bea3. ys_th23w2_1 starts from the loop's choice and is sized for the cycle of A alone (see Kit comparison). Its width and Metal2 area come from the build at commit c79b728 and its area from the clean-clone CI run at commit 823adf0. Unless a row says otherwise, a semi-static cell has 0.74 um set NMOS, a 1.12 um reset stack, a 0.74/1.12 um output inverter and a 0.30 um keeper PMOS. The sizes of ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. In local runs of that probe on the sources of commit 3ca4bed, the least margin is 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
+ys_th22_1 takes seven sites. Six sites (2.88 um) is the floor of its devices at the kit's spacings, but draw.py keeps room for a poly contact pad beside each neighbouring gate (0.395 um between the A and B gates rather than 0.31), and B's pin needs a Metal2 track of its own, so B's gate column moves onto x = 0.96 um. Widths come from `yardsizer build` and areas are the lvs figures of `signoff run signoff/yardsizer.toml` on the same build, both in the clean-clone CI run at commit b462a8c, for the fill cells at commit 87247e6, and for ys_th23_1, ys_th33_1 and ys_thand0_1 at commit 3ca4bed, whose build also gave the Metal2 area of each cell: the area of its Metal2 trunks (see Layout). Every cell is drawn by draw.py. The sizes of ys_th22_1 and ys_th23_1 are the keeper loop's choice (see Keeper sizing loop), and their widths and Metal2 areas come from the build at commit 187bea3. ys_th23w2_1 starts from the loop's choice and is sized for the cycle of A alone (see Kit comparison). Its width and Metal2 area come from the build at commit c79b728 and its area from the clean-clone CI run at commit 823adf0. Unless a row says otherwise, a semi-static cell has 0.74 um set NMOS, a 1.12 um reset stack, a 0.74/1.12 um output inverter and a 0.30 um keeper PMOS. A semi-static entry may also order its reset stack from VDD to Y (`reset_order`) and give the devices on one input sizes of their own (`set_nmos_by_input`, `reset_pmos_by_input`), and ys_th23w2_1 uses all three. The sizes of ys_th33_1 and ys_thand0_1 come from a probe for any semi-static cell (tests/cases/semi_static_contention_probe.py), whose fights are the reset through the whole PMOS stack and a set through each of the gate's set products, each against the keeper with Z held, at fs and sf, 1.08 V, -40 C; tech/cells.toml gives their margins. In local runs of that probe on the sources of commit 3ca4bed, the least margin is 293 mV for ys_th33_1 (set through three NMOS at sf) and 217 mV for ys_thand0_1 (reset through four PMOS at fs). ys_thand0_1's reset stack is 1.25 um, the widest that leaves the channel five tracks: 1.50 um would win by 307 mV, but on four tracks draw.py finds no routing for lclayout's placement.
 
 The fill cells carry the template's NWell and pSD, so that any gap that they fill keeps NW.b and pSD.k, but no ties. Every other cell carries its own, and a fill with ties would be ys_tap_1 again. Their LEF class is CORE SPACER, as for the kit's fill cells. Like the tap, they have no logic, and signoff runs a stated bench on them in its place (benches/fill.sp, the current from VDD to VSS of each, at most 1 nA).
 
