@@ -618,12 +618,13 @@ Faults found in the built library
      - covered by
    * - L1
      - The kit bench timed and metered only cycles in which every input
-       rose, so ys_th23w2_1's cycle of A alone, 1.43 times the kit's energy,
-       went unseen.
+       rose, so ys_th23w2_1's cycle of A alone, 1.43 times the kit's energy
+       (signoff sim at 6539b65), went unseen.
      - Every cycle that sets the cell counts.
      - tests/test_kit_bench.py; kit_energy_th23w2_1, listed
    * - L2
      - Side states were chosen at the middle grid point only: ys_th23_1's B
-       rise at ss, 2.5074 ns and 1 fF lay 7.8 % under its slower state.
+       rise at ss, 2.5074 ns and 1 fF lay 7.8 % under its slower state
+       (Liberty at 823adf0).
      - Every point takes its own slowest state.
      - tests/test_side_states.py

@@ -241,7 +241,7 @@ def test_a_sequence_that_never_sets_is_no_cycle():
     assert cycles == []
 
 
-def test_a_sequence_that_sets_twice_fails():
+def test_a_sequence_that_ends_set_fails():
     th22 = cell_logic("ys_th22_1")
     with pytest.raises(common.BenchError, match="does not end with every input low"):
         kit.schedule(th22, [(("A", "B"), ("A",))], 5.0)
